@@ -7,6 +7,7 @@ from small_signal import SERIES_RESONANCE_HZ, loop_figures, tian_loop_gain
 from spice_output import OutputError, print_figures, read_wrdata, run_folder
 
 PROBE = ["v(xin1)", "i(vprobe)"]
+FIGURES = ["gain_fs", "mag_fs", "phase_fs_deg", "gain_fs_boost"]
 
 
 def read_probe(path):

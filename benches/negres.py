@@ -7,6 +7,7 @@ from small_signal import SERIES_RESONANCE_HZ, pulling_ppm
 from spice_output import OutputError, print_figures, read_figure_file, read_wrdata, run_folder
 
 PORTS = ["port_x1", "port_x2"]
+FIGURES = ["rneg_x1_kohm", "xneg_x1_kohm", "rneg_x2_kohm", "xneg_x2_kohm", "pull_est_ppm"]
 
 
 def port_figures(impedance, motional_capacitance, frequency):

@@ -11,6 +11,8 @@ from spice_output import OutputError, print_figures, read_figure_file, read_wrda
 
 ITERATIONS = 50
 TOLERANCE_HZ = 1e-7
+FIGURES = ["sigma_pred_per_s", "f_pred_ppm", "sigma_pred_boost_per_s", "f_pred_boost_ppm", "mode_phase_deg"]
+OPTIONAL_FIGURES = ["tau_pred_ms", "tau_pred_boost_ms"]
 
 
 @dataclass(frozen=True)

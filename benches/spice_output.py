@@ -145,10 +145,12 @@ def main(argv):
         print(f"figures: {path}: file not found", file=sys.stderr)
         return 1
     figures, problems = collect_figures(path.read_text(), argv[2:], str(path))
-    print_figures(figures)
     for problem in problems:
         print(f"figures: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    if problems:
+        return 1
+    print_figures(figures)
+    return 0
 
 
 if __name__ == "__main__":

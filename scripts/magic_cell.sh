@@ -5,7 +5,12 @@ set -euo pipefail
 cell=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 rundir=$root/build/mag/$cell
-rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+rcfile=${PDK_ROOT:?magic: set PDK_ROOT to the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Check the kit and the cell script before the old build is removed
+[ -f "$rcfile" ] || { echo "magic: PDK_ROOT=$PDK_ROOT holds no ihp-sg13g2 magicrc" >&2; exit 1; }
+[ -f "$root/cells/$cell.tcl" ] || { echo "magic: no cell script cells/$cell.tcl" >&2; exit 1; }
+command -v magic >/dev/null || { echo "magic: magic not found" >&2; exit 1; }
 
 # run in a folder of its own, so parallel cells never share .mag files
 rm -rf "$rundir"

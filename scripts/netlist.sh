@@ -6,7 +6,12 @@ name=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/netlist
 rundir=$root/build/xschem/$name
-rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
+rcfile=${PDK_ROOT:?netlist: set PDK_ROOT to the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# Check the kit and the schematic before the old netlist is removed
+[ -f "$rcfile" ] || { echo "xschem: PDK_ROOT=$PDK_ROOT holds no ihp-sg13g2 xschemrc" >&2; exit 1; }
+[ -f "$root/xschem/$name.sch" ] || { echo "xschem: no schematic xschem/$name.sch" >&2; exit 1; }
+command -v xschem >/dev/null || { echo "xschem: xschem not found" >&2; exit 1; }
 
 # testbenches stay top-level decks, cells become subcircuits
 subckt=1

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bench_config  # noqa: E402
 import roots  # noqa: E402
 import small_signal  # noqa: E402
 import spice_output  # noqa: E402
@@ -531,3 +532,131 @@ def test_run_deck_fails_on_an_unknown_corner_or_bench():
 def test_run_deck_fails_without_ngspice():
     code, out, err = run_deck("loop", "typical", "0.9", str(STANDIN), path="/usr/bin:/bin")
     assert code != 0 and "ngspice not found" in err
+
+
+# Operating point of the real cell
+
+def real_netlist():
+    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], env=environment(),
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "netlist" / "xtal32k.spice"
+
+
+def check_direct_operating_point(netlist, corner, vdd):
+    for bench in BENCHES:
+        code, out, err = run_deck(bench, corner, vdd, str(netlist))
+        assert code == 0, f"{bench} at {corner} {vdd} V: {err[-1500:]}"
+        log = (ROOT / "build" / "runs" / f"{bench}-{corner}-{vdd}-xtal32k" / "ngspice.log").read_text().lower()
+        for trouble in ("gmin stepping", "source stepping", "singular matrix", "transient op"):
+            assert trouble not in log, f"{bench} at {corner} {vdd} V: ngspice log mentions {trouble}"
+    print(f"    {corner} {vdd} V: every operating point solved by Newton alone")
+
+
+def test_run_deck_solves_the_operating_point_directly_at_0p9_volt():
+    check_direct_operating_point(real_netlist(), "typical", "0.9")
+
+
+def test_run_deck_solves_the_operating_point_directly_at_every_corner():
+    netlist = real_netlist()
+    for corner in bench_config.read_corners():
+        for vdd in ("0.75", "0.9", "1.0"):
+            check_direct_operating_point(netlist, corner, vdd)
+
+
+def test_run_deck_rejects_gmin_stepping():
+    # The stand-in without its operating-point guess needs gmin stepping at the first Newton step
+    bare = fresh("bare") / "xtal32k_bare.spice"
+    bare.write_text("\n".join(line for line in STANDIN.read_text().splitlines() if not line.startswith(".nodeset")))
+    code, out, err = run_deck("loop", "typical", "0.9", str(bare))
+    assert code != 0 and "gmin stepping" in err and "gain_fs" not in out, out + err
+
+
+# Run folder, kit and figures
+
+def test_run_deck_keeps_the_run_folder_on_a_wrong_kit():
+    folder = ROOT / "build" / "runs" / "loop-typical-0.9-xtal32k_standin"
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = folder / "earlier_run.txt"
+    marker.write_text("kept\n")
+    nokit = fresh("nokit")
+    result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
+                            env=environment(PDK_ROOT=str(nokit)), capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode != 0 and "holds no ihp-sg13g2" in result.stderr, result.stderr
+    assert marker.is_file(), "a wrong PDK_ROOT removed the earlier run folder"
+
+
+def test_netlist_keeps_the_netlist_on_a_wrong_kit():
+    bench_deck("loop")
+    deck = ROOT / "build" / "netlist" / "tb_loop.spice"
+    before = deck.read_text()
+    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "tb_loop"],
+                            env=environment(PDK_ROOT=str(fresh("nokit_netlist"))), capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    assert result.returncode != 0 and "holds no ihp-sg13g2" in result.stderr, result.stderr
+    assert deck.is_file() and deck.read_text() == before, "a wrong PDK_ROOT removed the netlist"
+
+
+def spice_output_cli(text, names):
+    path = fresh("figures_cli") / "figures.log"
+    path.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "spice_output.py"), str(path), *names],
+                          capture_output=True, text=True, timeout=TIMEOUT)
+
+
+def test_figure_printer_prints_nothing_on_a_bad_log():
+    good = "gain_fs = 3.5\nmag_fs = 4\n"
+    result = spice_output_cli(good, ["gain_fs", "mag_fs"])
+    assert result.returncode == 0 and "gain_fs = 3.5" in result.stdout
+    for text in (good.replace("mag_fs = 4\n", ""), good.replace("4", "4x"), good + "gain_fs = 3.6\n"):
+        result = spice_output_cli(text, ["gain_fs", "mag_fs"])
+        assert result.returncode == 1 and not result.stdout.strip(), result.stdout
+        assert result.stderr.strip()
+
+
+def tree_copy(name):
+    """Return a copy of the parts of the project that run_deck reads."""
+    tree = fresh(name)
+    for folder in ("benches", "scripts", "xschem", "models", "signoff"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tree
+
+
+def run_tree_deck(tree, *arguments):
+    result = subprocess.run([str(tree / "benches" / "run_deck.sh"), *arguments], env=environment(),
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    return result.returncode, result.stdout, result.stderr
+
+
+def test_run_deck_prints_nothing_when_the_post_script_fails():
+    tree = tree_copy("post_fails")
+    patch = ROOT / "tests" / "cases" / "post_fails_after_figures.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    code, out, err = run_tree_deck(tree, "loop", "typical", "0.9", str(STANDIN))
+    assert code != 0 and "post script exited with 1" in err, err
+    assert "gain_fs" not in out, out
+
+
+def test_run_deck_follows_the_corner_temperature_of_the_limits():
+    tree = tree_copy("corner_copy")
+    limits = tree / "signoff" / "xtal32k.limits.toml"
+    text = limits.read_text()
+    assert text.count("temp = 27\n") == 1
+    limits.write_text(text.replace("temp = 27\n", "temp = 35\n"))
+    code, out, err = run_tree_deck(tree, "loop", "typical", "0.9", str(STANDIN))
+    assert code == 0, err
+    run = tree / "build" / "runs" / "loop-typical-0.9-xtal32k_standin"
+    assert ".temp 35\n" in (run / "deck.spice").read_text()
+    assert "TEMP = 35.000000" in (run / "ngspice.log").read_text()
+    code, out, err = run_deck("loop", "typical", "0.9", str(STANDIN))
+    assert code == 0, err
+    assert ".temp 27\n" in (ROOT / "build" / "runs" / "loop-typical-0.9-xtal32k_standin" / "deck.spice").read_text()
+
+
+def test_run_deck_fails_on_a_corner_without_a_temperature():
+    tree = tree_copy("corner_broken")
+    limits = tree / "signoff" / "xtal32k.limits.toml"
+    limits.write_text(limits.read_text().replace("temp = 27\n", ""))
+    code, out, err = run_tree_deck(tree, "loop", "typical", "0.9", str(STANDIN))
+    assert code != 0 and "no numeric temp" in err and "gain_fs" not in out, err

@@ -136,6 +136,15 @@ def test_tail_variant_sets_core_sizes():
     assert "XMN1 xout1 xin1 VSS VSS sg13_lv_nmos w=1u l=1u" in text, text
 
 
+def test_nodeset_of_a_removed_net_is_dropped():
+    guess = ".nodeset v(vtail)={0.65*vdd} v(vbp)={0.63*vdd} v(gone)=0.1\n.ends\n"
+    text = sweep.prune_nodeset(BASE.replace(".ends\n", guess))
+    assert ".nodeset v(vtail)={0.65*vdd} v(vbp)={0.63*vdd}\n" in text, text
+    plain = sweep.prune_nodeset(sweep.plain_variant(BASE.replace(".ends\n", guess), 2.5, 0.13))
+    assert ".nodeset" not in plain, plain
+    assert ".nodeset" not in sweep.prune_nodeset(BASE.replace(".ends\n", ".nodeset v(gone)=0.1\n.ends\n"))
+
+
 def test_plain_variant_moves_sources_to_supply():
     text = sweep.plain_variant(BASE, 2.5, 0.13)
     assert "XMP1 xout1 xin1 VDD VDD sg13_lv_pmos w=5.0u l=0.13u" in text, text

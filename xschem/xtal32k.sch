@@ -530,3 +530,7 @@ m=1
 }
 C {lab_pin.sym} 720 1170 0 1 {name=l151 sig_type=std_logic lab=rdb_2}
 C {lab_pin.sym} 720 1230 0 1 {name=l152 sig_type=std_logic lab=xout2}
+C {devices/code_shown.sym} 0 1400 0 0 {name=operating_point only_toplevel=false value="
+* bias state at start, from the supply
+.nodeset v(vbp)=\{0.63*vdd\} v(vbn)=\{0.235*vdd\} v(vtail)=\{0.65*vdd\} v(start_a)=\{0.9*vdd\} v(start_b)=\{0.78*vdd\}
+"}

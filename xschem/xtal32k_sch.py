@@ -81,6 +81,12 @@ RES.append(("RDA", "xout1", "xout2", 0.5, 1352.0))
 RES.append(("RDB1", "xout1", "rdb_1", 0.5, 150.0))
 RES.append(("RDB2", "rdb_2", "xout2", 0.5, 150.0))
 
+# Start the operating point from the running state of the reference, as a
+# fraction of the supply. From 0 V Newton fails on the start-up stack, whose
+# inner nodes sit between two devices that are off, and ngspice then falls
+# back to gmin stepping.
+NODESET = [("vbp", 0.63), ("vbn", 0.235), ("vtail", 0.65), ("start_a", 0.9), ("start_b", 0.78)]
+
 
 def um(value):
     return f"{value:g}u"
@@ -125,6 +131,11 @@ def main(path):
         for dy, net in ((-30, plus), (30, minus)):
             index += 1
             label(lines, x, y + dy, net, 1, index)
+
+    # operating-point guess, netlisted inside the subcircuit
+    guess = " ".join(f"v({net})=\\{{{share}*vdd\\}}" for net, share in NODESET)
+    lines.append(f"C {{devices/code_shown.sym}} 0 1400 0 0 {{name=operating_point only_toplevel=false value=\"\n"
+                 f"* bias state at start, from the supply\n.nodeset {guess}\n\"}}")
 
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench_config  # noqa: E402
+
 BASE_NETLIST = ROOT / "build/netlist/xtal32k.spice"
 OUT = ROOT / "build/study"
 FROZEN_NETLIST = OUT / "netlists/base.spice"
@@ -24,13 +28,6 @@ POINTS = [
     ("fast_hot", 0.75), ("fast_hot", 1.0),
 ]
 
-# process, passive corner, temperature, crystal ESR, as in benches/run_deck.sh
-CORNERS = {
-    "typical": ("tt", "typ", 27, 50e3),
-    "slow_cold": ("ss", "wcs", -40, 70e3),
-    "fast_hot": ("ff", "bcs", 85, 50e3),
-}
-
 TAIL_NA = [10, 20, 30, 50, 80, 120, 200, 400, 800]
 # nFET width, pFET width and length of each core inverter, in um
 CORE_SIZES = [(0.5, 1, 2), (1, 8, 1)]
@@ -41,11 +38,7 @@ SHORT_W = [20, 40, 80]
 SHUNT_OHM = [1e6, 300e3, 100e3, 30e3, 10e3, 3e3, 1e3]
 SHUNT_W = 10
 
-FIGURES = {
-    "loop": ["gain_fs", "mag_fs", "phase_fs_deg", "gain_fs_boost"],
-    "negres": ["rneg_x1_kohm", "xneg_x1_kohm", "rneg_x2_kohm", "xneg_x2_kohm", "pull_est_ppm"],
-    "roots": ["sigma_pred_per_s", "f_pred_ppm", "sigma_pred_boost_per_s", "f_pred_boost_ppm", "mode_phase_deg"],
-}
+FIGURES = {bench: bench_config.figures(bench) for bench in bench_config.BENCHES}
 OP_FIGURES = ["idd", "gm_n", "gm_p", "gds_n", "gds_p", "ids_n"]
 FIGURE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -147,10 +140,32 @@ def plain_variant(base, width, length, shunt_ohm=None):
     return text
 
 
+def prune_nodeset(text):
+    """Drop the operating-point guesses of nets that a variant removed.
+
+    ngspice stops on a .nodeset of a net that does not exist.
+    """
+    lines = text.splitlines(keepends=True)
+    nets = set()
+    for line in lines:
+        if line[:1] and line[:1].upper() in "XRCLVIGE":
+            nets.update(line.split()[1:])
+    kept = []
+    for line in lines:
+        if line.lower().startswith(".nodeset"):
+            entries = re.findall(r"v\((\S+?)\)=(\S+)", line)
+            entries = [(net, value) for net, value in entries if net in nets]
+            if not entries:
+                continue
+            line = ".nodeset " + " ".join(f"v({net})={value}" for net, value in entries) + "\n"
+        kept.append(line)
+    return "".join(kept)
+
+
 def write_netlist(name, text):
     path = OUT / "netlists" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path.write_text(prune_nodeset(text))
     return path
 
 
@@ -177,16 +192,16 @@ def run_bench(bench, corner, vdd, netlist):
 
 def deck_header(title, corner, vdd, netlist, boost=False):
     """Models, corner, stated crystal and pin load, and the cell with its supplies."""
-    process, passive, temp, esr = CORNERS[corner]
+    try:
+        corners = bench_config.read_corners()
+    except bench_config.ConfigError as error:
+        raise StudyError(str(error)) from None
+    if corner not in corners:
+        raise StudyError(f"unknown corner '{corner}' ({', '.join(corners)})")
+    header = "\n".join(bench_config.header_lines(corners[corner], vdd, MODELS))
     boost_level = "{vdd}" if boost else "0"
     return f"""* {title} of {netlist.stem} at {corner}, vdd = {vdd} V
-.lib {MODELS}/cornerMOSlv.lib mos_{process}
-.lib {MODELS}/cornerRES.lib res_{passive}
-.lib {MODELS}/cornerCAP.lib cap_{passive}
-.lib {MODELS}/cornerDIO.lib dio_tt
-.temp {temp}
-.param vdd = {vdd}
-.param xtal_esr = {esr}
+{header}
 .include {ROOT}/models/crystal.spice
 .include {ROOT}/models/pin_load.spice
 .include {netlist}

@@ -33,6 +33,11 @@ XMpb2 xout2 xin2 boost_p2 VDD sg13_lv_pmos w=0.15u l=4u ng=1
 XMsp2 boost_p2 boost_b enabled_p2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMep2 enabled_p2 en_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
+* Start the switch stacks at their rails. From 0 V their inner nodes sit
+* between two devices that are off, and ngspice falls back to gmin stepping.
+.nodeset v(enabled_n1)=0 v(enabled_n2)=0 v(boost_n1)=0 v(boost_n2)=0
+.nodeset v(enabled_p1)={vdd} v(enabled_p2)={vdd} v(boost_p1)={vdd} v(boost_p2)={vdd}
+
 * clock buffer on xin1, and the same load on xin2
 XMnc CLK xin1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1
 XMpc CLK xin1 VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1

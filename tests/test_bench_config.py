@@ -1,0 +1,111 @@
+# Corner and figure lookup tests
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench_config  # noqa: E402
+
+WORK = ROOT / "build" / "tests" / "bench_config"
+
+LIMITS = """kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 0.9
+temp = 27
+params = {xtal_esr = 50e3}
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 0.75
+temp = -40
+res = "wcs"
+cap = "wcs"
+params = {xtal_esr = 70e3}
+"""
+
+
+def project(name, limits=LIMITS, config='include = "signoff/limits.toml"\n'):
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "signoff").mkdir(parents=True)
+    (folder / "signoff" / "limits.toml").write_text(limits)
+    (folder / "signoff" / "top.toml").write_text(config)
+    return folder / "signoff" / "top.toml"
+
+
+def expect_error(function, *arguments):
+    try:
+        function(*arguments)
+    except bench_config.ConfigError as error:
+        return str(error)
+    raise AssertionError(f"{function.__name__} accepted {arguments!r}")
+
+
+def test_corners_come_through_the_include():
+    corners = bench_config.read_corners(project("good"))
+    assert list(corners) == ["typical", "slow_cold"]
+    assert corners["slow_cold"]["res"] == "wcs" and corners["typical"]["res"] == "typ"
+    assert corners["slow_cold"]["params"] == {"xtal_esr": 70e3}
+
+
+def test_header_of_a_corner():
+    corners = bench_config.read_corners(project("header"))
+    lines = bench_config.header_lines(corners["slow_cold"], "0.75", "MODELS")
+    assert ".lib MODELS/cornerMOSlv.lib mos_ss" in lines
+    assert ".lib MODELS/cornerRES.lib res_wcs" in lines and ".lib MODELS/cornerCAP.lib cap_wcs" in lines
+    assert ".lib MODELS/cornerDIO.lib dio_ss" in lines
+    assert ".temp -40" in lines and ".param vdd = 0.75" in lines and ".param xtal_esr = 70000" in lines
+
+
+def test_project_corners_are_the_locked_ones():
+    corners = bench_config.read_corners()
+    assert list(corners) == ["typical", "slow_cold", "fast_hot"], list(corners)
+    assert [corners[name]["temp"] for name in corners] == [27, -40, 85]
+
+
+def test_missing_and_garbled_configurations_fail():
+    expect_error(bench_config.read_corners, WORK / "absent" / "top.toml")
+    expect_error(bench_config.read_corners, project("garbled", LIMITS.replace('name = "typical"', 'name = "typical')))
+    expect_error(bench_config.read_corners, project("no_include", config='include = "signoff/other.toml"\n'))
+    expect_error(bench_config.read_corners, project("no_corner", LIMITS.split("[[corner]]")[0]))
+
+
+def test_bad_corners_fail():
+    message = expect_error(bench_config.read_corners, project("no_temp", LIMITS.replace("temp = 27\n", "")))
+    assert "typical" in message and "temp" in message
+    expect_error(bench_config.read_corners, project("text_temp", LIMITS.replace("temp = 27", 'temp = "27"')))
+    expect_error(bench_config.read_corners, project("process", LIMITS.replace('process = "tt"', 'process = "nokit"')))
+    expect_error(bench_config.read_corners, project("twice", LIMITS.replace('"slow_cold"', '"typical"')))
+    expect_error(bench_config.read_corners, project("param", LIMITS.replace("xtal_esr = 50e3", 'xtal_esr = "50k"')))
+
+
+def test_command_line_fails_on_an_unknown_corner_or_bench():
+    script = str(ROOT / "benches" / "bench_config.py")
+    for arguments in (["header", "lukewarm", "0.9", "MODELS"], ["figures", "steadyish"]):
+        result = subprocess.run([sys.executable, script, *arguments], capture_output=True, text=True)
+        assert result.returncode == 1 and not result.stdout and "bench_config:" in result.stderr, result
+    result = subprocess.run([sys.executable, script, "header", "typical"], capture_output=True, text=True)
+    assert result.returncode == 2 and not result.stdout
+
+
+def test_every_row_figure_is_printed_by_its_bench():
+    import tomllib
+    rows = []
+    for name in ("xtal32k.toml", "xtal32k.limits.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    checked = 0
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench in bench_config.BENCHES:
+            assert figure in bench_config.figures(bench), f"{row['name']}: {bench} does not print {figure}"
+            checked += 1
+    assert checked >= 4, f"only {checked} rows on the small-signal benches"
