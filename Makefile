@@ -16,7 +16,7 @@ PYTHON ?= python3
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists signoff test characterise results clean
 
 all: layouts netlists
 	signoff run signoff/xtal32k.toml
@@ -36,6 +36,19 @@ signoff: layouts netlists
 
 test:
 	$(PYTHON) tests/run.py
+
+# Runs of the study that take too long for CI
+characterise: netlists
+	$(PYTHON) benches/study/rest.py
+
+# Table of results from the last sign-off report, kept with its input
+REPORT := build/signoff/xtal32k
+RESULTS_INPUT := tests/fixtures/signoff_report
+results:
+	mkdir -p $(RESULTS_INPUT)/spec
+	cp $(REPORT)/report.json $(RESULTS_INPUT)/
+	cp $(REPORT)/spec/values.csv $(REPORT)/spec/table.md $(RESULTS_INPUT)/spec/
+	$(PYTHON) scripts/results_table.py $(RESULTS_INPUT)
 
 clean:
 	rm -rf build

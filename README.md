@@ -12,10 +12,19 @@ You need the tools below on your PATH, and `PDK_ROOT` set to the folder that hol
 | xschem | schematics and testbench netlists |
 | ngspice | simulation, with the kit's compiled models |
 | KLayout | the kit's DRC deck and the project's own layout checks |
-| Python 3 | tests and post-processing |
+| Python 3.11 or later | tests and post-processing |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 
-Two commands cover normal use.
+The Makefile and the scripts set `PDK=ihp-sg13g2` for every tool that they start. A machine may have another kit as its default, so set both variables in your shell too before you start ngspice or xschem by hand.
+
+```
+export PDK_ROOT=/path/to/the/folder/with/ihp-sg13g2
+export PDK=ihp-sg13g2
+```
+
+## First run
+
+Run `make` first. It builds every layout and netlist into `build/` and then runs the sign-off, so every other command below finds what it reads. Then run `make test`.
 
 | Command | Does |
 | --- | --- |
@@ -24,7 +33,46 @@ Two commands cover normal use.
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every figure not yet met and every part not built yet.
 
-Other targets are `make layouts`, `make netlists` and `make check-layout`, which runs the project's own layout checks on every built cell.
+The sign-off writes its report to `build/signoff/xtal32k/`.
+
+| Path under build/signoff/xtal32k | Holds |
+| --- | --- |
+| report.json | the verdict, every figure and every check with its items |
+| spec/table.md | each row of the specification with its worst value and where it was found |
+| spec/values.csv | every value of every row, a line for each corner, supply and mismatch sample |
+| spec/BENCH/CORNER_vdd_V/ | the deck (run.sp), the ngspice log (run.log) and the post script output (post.log) of one run |
+
+`make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
+
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`).
+
+## Corners
+
+Every row is judged at each corner below, at 0.75 V and 1.0 V, on the netlists that sign-off extracts. The corners are defined once, in the locked `signoff/xtal32k.limits.toml`, and `benches/run_deck.sh` reads them from there.
+
+| Corner | MOS | Resistors and capacitors | Temperature | Crystal R1 |
+| --- | --- | --- | --- | --- |
+| typical | tt | typical | 27 C | 50 kΩ |
+| slow_cold | ss | wcs | −40 C | 70 kΩ |
+| fast_hot | ff | bcs | 85 C | 50 kΩ |
+
+## Opening the design
+
+The schematic and the testbenches open in xschem with the kit's rcfile, from the top of the repository.
+
+```
+xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/xtal32k.sch
+xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/tb_loop.sch
+```
+
+A built layout opens in KLayout with the kit's layer colours, or in Magic with the kit's rcfile, which is the one that `scripts/magic_cell.sh` uses.
+
+```
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/inverter_pair.gds
+magic -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+```
+
+In Magic, `gds read build/gds/inverter_pair.gds` and `load inverter_pair` show the cell.
 
 ## Layout library
 
@@ -59,11 +107,13 @@ The schematic `xschem/xtal32k.sch` is written by `xschem/xtal32k_sch.py` from it
 
 Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. A 4 MΩ rhigh resistor joins xout1 and xout2. It carries no DC current and loads only the antiphase mode, and without it the in-phase part of the loop gain at fs is negative. BOOST closes an nFET switch that puts a second differential load in parallel, which raises the growth rate of the crystal mode without raising the supply current. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS and CLK is held low. CLK comes from a comparator of xin1 against xin2, which loads both inputs equally.
 
+The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
+
 The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.spice`, described in `doc/models.rst`. Their values and the results of the design study so far are in `doc/study.rst`.
 
 ## Testbenches
 
-Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD`, which writes the same header of models, temperature and parameters that sign-off supplies.
+Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
@@ -88,9 +138,10 @@ Tests that fail but stay in the suite are listed in `tests/misses`, and `make te
 | xschem/ | schematics and testbenches |
 | checks/ | the own layout checks |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | tests, own inputs in tests/cases, fault patches in tests/faults |
+| tests/ | tests, own inputs in tests/cases, files from elsewhere in tests/fixtures, fault patches in tests/faults |
+| scripts/ | the netlist, layout and results-table scripts that the Makefile calls |
 | models/ | the stated crystal and pin load |
 | benches/ | the post-processing of the testbenches, the runner for use outside sign-off, and the study scripts in benches/study |
-| doc/ | the design review table, the stated models and the study |
+| doc/ | the design review table, the stated models, the study and the table of results |
 
 Everything generated goes to `build/`, which is never committed.
