@@ -16,7 +16,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - A charged crystal that rings down with the loop dead stays within 0.5 % of fs and loses only 1.1 % of its amplitude in 100 cycles, so a steady bench that only reads frequency, duty and current passes a dead loop. A 24 kHz relaxation mode also has motional zero crossings near fs.
      - high
      - The steady bench prints ``mode_ok = 1`` and its figures only when the CLK period count equals the motional count, the frequency is within 2,000 ppm of fs, and the envelope changes by less than a fifth of a free ring-down.
-     - Two test decks that must give ``mode_ok = 0`` (ring-down with EN low, forced relaxation mode). Pending: ``todo:bench:steady``.
+     - The steady bench and row ``steady_mode``. Its tests give ``mode_ok = 0`` for the cell with EN low, for a CLK that follows a free ring-down of the crystal and for a 24 kHz clock beside a crystal at fs (``tests/test_steady.py``).
    * - 2
      - From rest the RC mode wins. In every linear case that meets the loop gain row a non-crystal root grows with a time constant of 21 us or less, against 17 ms or more for the crystal root, and the bare loop stayed in a 24 kHz mode for 6 ms.
      - high
@@ -66,12 +66,12 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - The kit's ESD diode cards stall ngspice in a large-swing transient when a pin dips 20 mV to 40 mV below VSS, through their 0.7 us transit time.
      - high
      - pin_load may use a diode model of the project with the kit's junction values and no transit time, held to the kit cells' capacitance and leakage within 1 %.
-     - Pending: ``todo:model:pin_load``.
+     - ``models/pin_load.spice`` with the project's junction models, held to the kit cells within 1 % in capacitance and leakage at typical and fast_hot by ``tests/test_pin_load.py``.
    * - 12
      - A deck line that names a kit cell starting with sg13g2\_ fails in sign-off, because the name is taken for a standard cell.
      - medium
      - Testbenches place the project's pin_load only, and no deck includes the kit's I/O SPICE. ``pin_load`` repeats the content of the two diode cells instead of naming them.
-     - ``models/pin_load.spice``, and a test that fails when a testbench or model file names a cell beginning with sg13g2\_.
+     - ``models/pin_load.spice``, a test that fails when a testbench or model file names a cell beginning with sg13g2\_, and a test in ``tests/test_pin_load.py`` that searches every built bench netlist for sg13g2\_.
    * - 13
      - CLK taken from xin1 through a matching inverter misses the duty row. At large swing xin1 sat 69 mV above the trip point in a plain core and up to 168 mV in a starved core, against about 37 mV allowed.
      - high
@@ -81,7 +81,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - ``.ic`` or ``uic`` on the motional nodes wrecks the operating point, and with uic every on-chip node of an RC netlist starts at 0 V.
      - medium
      - A step source in series with each C1 holds V0 for the operating point and 0 from t = 0+.
-     - Pending: ``todo:bench:steady``, ``todo:bench:growth``.
+     - ``crystal_seeded`` in ``models/crystal.spice``, used by the steady bench, and the test that no bench deck holds ``.ic`` or ``uic``. Pending for the growth bench: ``todo:bench:growth``.
    * - 15
      - The bias mirror of the boost leg has no reference, so the boost current has nothing to mirror.
      - medium
@@ -169,3 +169,58 @@ The study changed the architecture in three places: the run-mode bias became a s
      - Row ``duty_cycle``. Pending: ``xtal32k:spec:duty_cycle``, ``todo:bench:steady``.
 
 The same review found sound: the loop gain at fs, the lead of the antiphase mode over the decaying in-phase mode and the growth of the boost root at every corner and supply, also with opposite offsets of 3 and 6 sigma on the two core nFETs; the start of the reference from EN rising and from supply ramps of 1 us and 200 us at every point but one (the 200 us ramp at fast_hot 0.75 V, which stalled in the kit's diode cards); the boost switch, which conducts 9.4 uS at slow_cold 0.75 V and leaks 3 nS when off at fast_hot; and the EN-low state, with the outputs and CLK within 10 uV of VSS and 38 nA of supply current.
+
+Later reviews of the architecture
+---------------------------------
+
+The architecture was reviewed twice more, after the section on the modes of the loop and the boost by current were added, and after the move to a core with resistive nodes. Their findings are listed below with the number that each has in the architecture's review, because later issues and pending rows cite them by that number. They concern parts that are not built yet, so most of them are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A boost that holds the stage gain while the current rises cannot meet boost_growth where the run point already has a low differential load. At 0.39 MΩ the τ ratio was 0.56 to 1.00.
+     - high
+     - The run and boost gains are chosen together from a map of growth rates against gain and board capacitance, with the boost gain below the RC-mode threshold at the smallest board.
+     - Pending: ``xtal32k:spec:boost_growth``, ``todo:bench:growth``.
+   * - 18
+     - The tail has no headroom for a boosted current at slow_cold and 0.75 V. A threefold boost delivers about 1.5 times the current and the boosted crystal root decays.
+     - high
+     - VDD minus the tail node stays at least 100 mV at the boosted current, and the enable bench fails below 0.8 times the design ratio of currents.
+     - Pending: ``todo:bench:enable``.
+   * - 19
+     - No single stage gain holds the crystal mode over a board of 0.5 pF to 2.0 pF a pin. At 2.0 pF the run-mode root decays while the boosted one grows, so the clock starts under BOOST and dies when BOOST falls.
+     - high
+     - ``pin_load`` takes the board capacitance ``cboard`` as a parameter, the modes and growth benches run at both ends of the range as rows of the project, and the datasheet states the range that holds.
+     - The parameter and its test in ``tests/test_pin_load.py``. Pending: ``todo:bench:growth`` and the modes bench, which is not written yet.
+   * - 20
+     - Seeding one crystal excites the antiphase and in-phase modes equally, and their beat makes an envelope fit read a decay for a design that grows.
+     - medium
+     - Seed +V0 and −V0, fit half the difference of the arm currents and fail above an in-phase share of 0.1.
+     - The steady bench seeds both crystals in antiphase. Pending: ``todo:bench:growth``, ``todo:bench:takeover``.
+   * - 21
+     - The CI budget used the simulation rate of the bare deck. At the 10 ns step the schematic runs about 25 times slower, so long steady runs at every point would not fit in 60 minutes.
+     - high
+     - The CI forms are kept short. The steady bench searches the steady amplitude with short coarse runs, skips the long run where there is none, and measures 200 cycles after a settling of 40. The long runs go to ``make characterise``, and the CI time is stated at every landing.
+     - The CI time of the landing that adds the steady bench, in the study's section on the steady state.
+   * - 22
+     - Differential loads in rhigh change 2.2 times over the corners, so no bias meets loop_gain and supply_current at fast_hot.
+     - high
+     - The loads and the resistor of the bias reference are rppd, and the 16 MΩ feedback resistors stay rhigh.
+     - Pending: the core with resistive nodes is not built yet, rows ``loop_gain`` and ``supply_current``.
+   * - 23
+     - A boost that raises the current brings the fast RC mode back in the core with resistive nodes, and the 8/0.13 um load switch has 118 kΩ to 417 kΩ at slow_cold and 0.75 V.
+     - high
+     - In boost the input load opens and the output load falls, each switch is at most a tenth of its branch, and the fast roots are printed in boost mode.
+     - Pending: ``todo:bench:growth`` and the modes bench.
+   * - 24
+     - rhigh sized at an effective width of 0.46 um comes out 9.6 % high, because the kit takes 0.04 um off the width twice. One 1,353 um leg is 4.38 MΩ.
+     - low
+     - Size rhigh at 3.24 kΩ a um of 0.5 um line, and hold each netlisted resistor to its value in a test.
+     - Pending: ``todo:cell:rhigh_serpentine``.

@@ -18,3 +18,14 @@ C0 a b {xtal_c0}
 .subckt crystal_static a b
 C0 a b {xtal_c0}
 .ends crystal_static
+
+* Seeded crystal for transients. Vseed holds v0 in series with C1 for the
+* operating point and falls to 0 within 1 ns, so the run starts from the true
+* operating point with C1 charged, without .ic or uic.
+.subckt crystal_seeded a b v0=0
+L1 a motional_l {xtal_l1}
+C1 motional_l motional_c {xtal_c1}
+Vseed motional_c motional_s pwl(0 {v0} 1n 0)
+R1 motional_s b {xtal_esr}
+C0 a b {xtal_c0}
+.ends crystal_seeded

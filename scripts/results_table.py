@@ -238,12 +238,14 @@ def read_report(path, rows):
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise ResultsError(f"{shown(path)}: the report has no spec check")
 
-    # Take each binding row's own item
+    # Take each binding row's own item, and note the rows simulated on some netlist
     statuses = {}
+    simulated = set()
     for item in spec["items"]:
         if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
             raise ResultsError(f"{shown(path)}: a spec item lacks its name, status or text")
         if "/" in item["name"]:
+            simulated.add(item["name"].split("/")[0])
             continue
         if item["name"] in statuses:
             raise ResultsError(f"{shown(path)}: the spec item {item['name']} is given twice")
@@ -258,7 +260,7 @@ def read_report(path, rows):
     lacking = [row.name for row in rows if row.name not in statuses]
     if lacking:
         raise ResultsError(f"{shown(path)}: the spec check gives no status for {', '.join(lacking)}")
-    return report, statuses
+    return report, statuses, simulated
 
 
 # Worst value and its text
@@ -336,7 +338,7 @@ def own_rows_sentence(rows, config_path):
     return f"The rows from `{own[0]}` down are the project's own, from {shown(config_path)}. "
 
 
-def document(report, statuses, corners, rows, values, netlists, config_path):
+def document(report, statuses, simulated, corners, rows, values, netlists, config_path):
     lines = [
         f"# {report['name']} results",
         "",
@@ -345,6 +347,8 @@ def document(report, statuses, corners, rows, values, netlists, config_path):
         f"and {netlist_clause(rows, netlists)}.",
         "",
         "Each corner cell holds the worst value at that corner over its supplies and mismatch samples. "
+        "A row that was simulated but lacks a value at some run has no values at all in the report, "
+        "and its cells read no value. "
         + own_rows_sentence(rows, config_path)
         + "The last column quotes the status that the sign-off gave the row.",
         "",
@@ -364,6 +368,8 @@ def document(report, statuses, corners, rows, values, netlists, config_path):
             elif points:
                 chosen = worst(row, points)
                 cells.append(value_text(row, chosen.value) + where_text(chosen))
+            elif row.name in simulated:
+                cells.append("no value")
             else:
                 cells.append("not run")
         cells.append(statuses[row.name])
@@ -398,9 +404,9 @@ def main(argv):
 
     try:
         corners, rows = read_specification(args.config)
-        report, statuses = read_report(report_path, rows)
+        report, statuses, simulated = read_report(report_path, rows)
         values, netlists = read_values(values_path, rows, corners)
-        text = document(report, statuses, corners, rows, values, netlists, args.config)
+        text = document(report, statuses, simulated, corners, rows, values, netlists, args.config)
         write_atomically(args.output, text)
     except (ResultsError, OSError) as error:
         print(f"results_table: error: {error}", file=sys.stderr)

@@ -24,6 +24,7 @@ WORK = ROOT / "build" / "tests" / "benches"
 STANDIN = ROOT / "tests" / "cases" / "xtal32k_standin.spice"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
 BENCHES = ["loop", "negres", "roots"]
+ALL_BENCHES = ["loop", "negres", "roots", "steady"]
 TIMEOUT = 120
 
 FS = 32768.0
@@ -432,7 +433,7 @@ def test_figures_are_read_strictly():
 
 def test_post_script_fails_without_its_data():
     folder = fresh("post_without_data")
-    for bench in BENCHES:
+    for bench in ALL_BENCHES:
         result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=folder,
                                 env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
                                 timeout=TIMEOUT)
@@ -447,7 +448,7 @@ def test_post_script_fails_without_its_data():
 # Decks and run_deck.sh
 
 def test_bench_decks_are_plain_top_level_decks():
-    for bench in BENCHES:
+    for bench in ALL_BENCHES:
         text = bench_deck(bench)
         lines = text.splitlines()
         assert lines[0].startswith("*"), f"tb_{bench}: first line '{lines[0]}' is not a title comment"

@@ -278,3 +278,13 @@ def test_value_at_a_corner_that_the_row_leaves_out_fails():
 def test_row_naming_an_unknown_corner_fails():
     limits = LIMITS.replace('name = "gain"\n', 'name = "gain"\ncorners = ["lukewarm"]\n')
     expect_failure(make_case("unknown_row_corner", GOOD, limits=limits), "no known corner")
+
+
+def test_row_simulated_without_a_value_reads_no_value():
+    contents = report()
+    contents["checks"]["spec"]["items"].append({"name": "current/schematic", "status": "fail",
+                                                  "text": "2 of 3 runs gave no value"})
+    values = [row for row in GOOD if row[0] != "current"]
+    cells = table(make_case("no_value", values, contents=json.dumps(contents)))
+    assert cells["current"]["typical"] == "no value" and cells["current"]["slow_cold"] == "no value"
+    assert cells["pulling"]["slow_cold"] == "not run"

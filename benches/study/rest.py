@@ -20,19 +20,11 @@ FS_HZ = 32768.0
 STEP_US = 0.4
 WINDOW_S = 1e-3
 
-SEEDED_CRYSTAL = """.subckt crystal_seeded a b v0=0
-L1 a motional_l {xtal_l1}
-C1 motional_l motional_c {xtal_c1}
-Vseed motional_c motional_s pwl(0 {v0} 1n 0)
-R1 motional_s b {xtal_esr}
-C0 a b {xtal_c0}
-.ends crystal_seeded
-"""
 
 
 def deck(corner, vdd, netlist, seed_v, boost, stop_ms):
     """Transient of the cell with both crystals, each C1 charged to +-seed_v at t = 0."""
-    return deck_header("rest transient", corner, vdd, netlist, boost) + SEEDED_CRYSTAL + f"""Xcrystal1 xout1 xin2 crystal_seeded v0={seed_v}
+    return deck_header("rest transient", corner, vdd, netlist, boost) + f"""Xcrystal1 xout1 xin2 crystal_seeded v0={seed_v}
 Xcrystal2 xout2 xin1 crystal_seeded v0={-seed_v}
 Xload_xin1 xin1 vdd 0 pin_load
 Xload_xout1 xout1 vdd 0 pin_load

@@ -109,7 +109,7 @@ Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xi
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
-The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.spice`, described in `doc/models.rst`. Their values and the results of the design study so far are in `doc/study.rst`.
+The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.spice`, described in `doc/models.rst`. The pin load uses junction models of the project with the kit's values and no transit time, because the kit's diode cards stall a large-swing transient, and its board capacitance `cboard` is 1.0 pF unless a testbench sets it between 0.5 pF and 2.0 pF. Their values and the results of the design study so far are in `doc/study.rst`.
 
 ## Testbenches
 
@@ -120,8 +120,22 @@ Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngs
 | loop | AC, Tian's double injection at xin1 | gain_fs (in-phase part at fs), mag_fs, phase_fs_deg, gain_fs_boost |
 | negres | AC, one crystal replaced by a test port | rneg_x1_kohm, xneg_x1_kohm, rneg_x2_kohm, xneg_x2_kohm, pull_est_ppm |
 | roots | AC, both motional arms replaced by ports | sigma_pred_per_s, f_pred_ppm, tau_pred_ms, their boost values, mode_phase_deg |
+| steady | transient, both crystals seeded in antiphase, 200 cycles measured | mode_ok, and only with mode_ok = 1: idd_ua, pull_ppm, duty_pct, amp_xin_v, amp_xout_v, integration_ppm |
 
 The roots bench finds the crystal-mode roots from the 2 by 2 impedance matrix at the two arm ports. It is the predicted side of the growth comparison, and it tells which of the two crystal modes grows fastest.
+
+The steady bench charges the motional capacitor of each crystal through a step source in series with it (``crystal_seeded`` in ``models/crystal.spice``), so the run starts from the true operating point without ``.ic`` or ``uic``. It first searches the steady amplitude. Short runs at a 0.1 us step give the growth rate of the envelope for a charge on C1, seeds of 10 V and 200 V must bracket a stable zero of that rate, and six steps of regula falsi close in on it. Where no stable zero lies between them, the bench prints ``mode_ok = 0`` and skips the long run. Otherwise the long run starts at the found charge, settles for 40 cycles and measures more than 200 at a maximum step of 10 ns.
+
+The bench prints ``mode_ok = 1`` only when the count of CLK periods equals the count of motional-current periods, the frequency lies within 2,000 ppm of fs and the envelope changes by less than a fifth of a free ring-down of the crystal over the window. Otherwise it prints ``mode_ok = 0`` and no other figure, so every steady row fails. A third crystal, shorted on itself and seeded the same way, rings at fs but for the integration error of the run (about −0.33 ppm at 10 ns), and the bench fails when that error exceeds 0.5 ppm. The pull is not corrected by it.
+
+| Steady figure | Meaning |
+| --- | --- |
+| mode_ok | 1 when the crystal mode holds, as above |
+| idd_ua | average supply current over whole CLK periods |
+| pull_ppm | frequency from the count of CLK periods over their span, against the stated fs |
+| duty_pct | share of each CLK period above half the supply |
+| amp_xin_v, amp_xout_v | half the peak-to-peak swing at xin1 and xout1 |
+| integration_ppm | frequency error of the shorted reference crystal |
 
 ## Own checks
 
