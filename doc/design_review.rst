@@ -66,7 +66,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - The kit's ESD diode cards stall ngspice in a large-swing transient when a pin dips 20 mV to 40 mV below VSS, through their 0.7 us transit time.
      - high
      - pin_load may use a diode model of the project with the kit's junction values and no transit time, held to the kit cells' capacitance and leakage within 1 %.
-     - ``models/pin_load.spice`` with the project's junction models, held to the kit cells within 1 % in capacitance and leakage at typical and fast_hot by ``tests/test_pin_load.py``.
+     - ``models/pin_load.spice`` with the project's junction models, held to the kit cells within 1 % in capacitance and leakage at typical and fast_hot by ``tests/test_pin_load.py``. The steady bench ran at every corner without a stall, but 4 of the 24 transients from rest of the study still stop in an n diode at slow_cold (see the stated models), so the case is partly open.
    * - 12
      - A deck line that names a kit cell starting with sg13g2\_ fails in sign-off, because the name is taken for a standard cell.
      - medium

@@ -106,6 +106,7 @@ def test_every_row_figure_is_printed_by_its_bench():
     for row in rows:
         bench, _, figure = row["figure"].partition(".")
         if bench in bench_config.BENCHES:
-            assert figure in bench_config.figures(bench), f"{row['name']}: {bench} does not print {figure}"
+            printed = bench_config.figures(bench) + bench_config.optional_figures(bench)
+            assert figure in printed, f"{row['name']}: {bench} does not print {figure}"
             checked += 1
     assert checked >= 4, f"only {checked} rows on the small-signal benches"

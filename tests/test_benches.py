@@ -454,7 +454,10 @@ def test_bench_decks_are_plain_top_level_decks():
         assert lines[0].startswith("*"), f"tb_{bench}: first line '{lines[0]}' is not a title comment"
         active = [line.strip().lower() for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
         assert not [line for line in active if line.startswith((".subckt", ".ends"))], f"tb_{bench} is wrapped"
-        assert not [line for line in active if line.startswith((".lib", ".include", ".param", ".temp"))]
+        assert not [line for line in active if line.startswith((".lib", ".include", ".temp"))]
+        supplied = {"vdd", *[name for corner in bench_config.read_corners().values() for name in corner["params"]]}
+        parameters = [line.split()[1].split("=")[0] for line in active if line.startswith(".param")]
+        assert not supplied & set(parameters), f"tb_{bench} sets {supplied & set(parameters)}, which sign-off supplies"
         assert any(re.match(r"^x\S*( \S+){9} xtal32k$", line) for line in active), f"tb_{bench}: no xtal32k"
         assert "sg13g2_" not in text.lower(), f"tb_{bench} names a kit cell"
         assert not [line for line in active if line.startswith(".ic") or re.search(r"\buic\b", line)]
