@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := inverter_pair guard_ring
-SCHEMATICS := inverter_pair guard_ring xtal32k tb_loop tb_negres tb_roots tb_steady
+SCHEMATICS := inverter_pair guard_ring xtal32k tb_loop tb_negres tb_roots tb_steady tb_modes tb_rcmode
 CHECK_CELLS := $(CELLS)
 RING_CELLS := inverter_pair
 PYTHON ?= python3

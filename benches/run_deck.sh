@@ -2,15 +2,22 @@
 # Run one bench deck outside sign-off
 set -euo pipefail
 
-if [ $# -lt 3 ] || [ $# -gt 4 ]; then
-    echo "usage: benches/run_deck.sh BENCH CORNER VDD [NETLIST]" >&2
+if [ $# -lt 3 ]; then
+    echo "usage: benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]" >&2
     exit 2
 fi
 bench=$1
 corner=$2
 vdd=$3
+shift 3
 root=$(cd "$(dirname "$0")/.." && pwd)
-netlist=$(realpath -m "${4:-$root/build/netlist/xtal32k.spice}")
+netlist=$root/build/netlist/xtal32k.spice
+if [ $# -gt 0 ] && [[ $1 != *=* ]]; then
+    netlist=$1
+    shift
+fi
+netlist=$(realpath -m "$netlist")
+extra=("$@")
 timeout=900
 
 fail() {
@@ -34,6 +41,11 @@ models=$kit/models
 # Check the arguments
 [[ $vdd =~ ^[0-9]*\.?[0-9]+$ ]] || fail "supply '$vdd' is not a number in volts"
 [ -s "$netlist" ] || fail "no cell netlist $netlist"
+tag=""
+for setting in "${extra[@]}"; do
+    [[ $setting =~ ^[a-z_][a-z0-9_]*=[0-9]*\.?[0-9]+[a-z]*$ ]] || fail "parameter '$setting' is not NAME=NUMBER"
+    tag="$tag-${setting//=/}"
+done
 config=$root/benches/bench_config.py
 figures=$(python3 "$config" figures "$bench") || fail "no figure list for bench '$bench'"
 optional=$(python3 "$config" optional "$bench") || fail "no figure list for bench '$bench'"
@@ -49,7 +61,7 @@ if [ ! -s "$deck" ] || [ "$schematic" -nt "$deck" ]; then
 fi
 
 # Make a fresh run folder
-run=$root/build/runs/$bench-$corner-$vdd-$(basename "$netlist" .spice)
+run=$root/build/runs/$bench-$corner-$vdd-$(basename "$netlist" .spice)$tag
 rm -rf "$run"
 mkdir -p "$run"
 echo "run_deck: $bench at $corner, vdd $vdd V, cell $netlist"
@@ -62,6 +74,9 @@ echo "set num_threads=1" >>"$run/.spiceinit"
 # Write the header, then the deck with its title line made a comment
 {
     echo "$header"
+    for setting in "${extra[@]}"; do
+        echo ".param ${setting%%=*} = ${setting#*=}"
+    done
     echo ".include $root/models/crystal.spice"
     echo ".include $root/models/pin_load.spice"
     echo ".include $netlist"

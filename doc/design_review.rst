@@ -21,7 +21,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - From rest the RC mode wins. In every linear case that meets the loop gain row a non-crystal root grows with a time constant of 21 us or less, against 17 ms or more for the crystal root, and the bare loop stayed in a 24 kHz mode for 6 ms.
      - high
      - A takeover bench starts from the running RC mode with the crystals at 10 % amplitude and requires a growing crystal envelope. A start-up from rest runs in ``make characterise``.
-     - Pending: ``todo:bench:takeover``, ``todo:run:startup_from_rest``.
+     - The modes bench and row ``rc_modes_decay`` show whether an RC root grows in run mode, and the rcmode bench shows the mode from EN rising. Its growth rate is held to the modes bench within 25 % at typical and 1.0 V by ``tests/test_rcmode.py``. Pending: ``todo:bench:takeover``, ``todo:run:startup_from_rest``.
    * - 3
      - Loop gain read as a magnitude passes a loop whose crystal roots decay. A linear model with gm = 1 uS gives T(fs) = 4.95 at -134 degrees.
      - high
@@ -198,7 +198,7 @@ The architecture was reviewed twice more, after the section on the modes of the 
      - No single stage gain holds the crystal mode over a board of 0.5 pF to 2.0 pF a pin. At 2.0 pF the run-mode root decays while the boosted one grows, so the clock starts under BOOST and dies when BOOST falls.
      - high
      - ``pin_load`` takes the board capacitance ``cboard`` as a parameter, the modes and growth benches run at both ends of the range as rows of the project, and the datasheet states the range that holds.
-     - The parameter and its test in ``tests/test_pin_load.py``. Pending: ``todo:bench:growth`` and the modes bench, which is not written yet.
+     - The parameter and its test in ``tests/test_pin_load.py``, and the modes bench at 0.5 pF, 1.0 pF and 2.0 pF in rows ``crystal_growth_board`` and ``rc_modes_decay``. Pending for the growth bench: ``todo:bench:growth``.
    * - 20
      - Seeding one crystal excites the antiphase and in-phase modes equally, and their beat makes an envelope fit read a decay for a design that grows.
      - medium
@@ -218,7 +218,7 @@ The architecture was reviewed twice more, after the section on the modes of the 
      - A boost that raises the current brings the fast RC mode back in the core with resistive nodes, and the 8/0.13 um load switch has 118 kΩ to 417 kΩ at slow_cold and 0.75 V.
      - high
      - In boost the input load opens and the output load falls, each switch is at most a tenth of its branch, and the fast roots are printed in boost mode.
-     - Pending: ``todo:bench:growth`` and the modes bench.
+     - The modes bench prints the fastest roots in boost mode. Pending: ``todo:bench:growth``.
    * - 24
      - rhigh sized at an effective width of 0.46 um comes out 9.6 % high, because the kit takes 0.04 um off the width twice. One 1,353 um leg is 4.38 MΩ.
      - low

@@ -24,7 +24,7 @@ WORK = ROOT / "build" / "tests" / "benches"
 STANDIN = ROOT / "tests" / "cases" / "xtal32k_standin.spice"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
 BENCHES = ["loop", "negres", "roots"]
-ALL_BENCHES = ["loop", "negres", "roots", "steady"]
+ALL_BENCHES = ["loop", "negres", "roots", "steady", "modes", "rcmode"]
 TIMEOUT = 120
 
 FS = 32768.0
@@ -664,3 +664,13 @@ def test_run_deck_fails_on_a_corner_without_a_temperature():
     limits.write_text(limits.read_text().replace("temp = 27\n", ""))
     code, out, err = run_tree_deck(tree, "loop", "typical", "0.9", str(STANDIN))
     assert code != 0 and "no numeric temp" in err and "gain_fs" not in out, err
+
+
+def test_run_deck_passes_and_checks_parameters():
+    code, out, err = run_deck("loop", "typical", "0.9", str(STANDIN), "board=2p")
+    assert code == 0, err
+    deck = ROOT / "build" / "runs" / "loop-typical-0.9-xtal32k_standin-board2p" / "deck.spice"
+    assert ".param board = 2p\n" in deck.read_text()
+    for setting in ("board=2 p", "2p=board", "board=", "Board=2p"):
+        code, out, err = run_deck("loop", "typical", "0.9", str(STANDIN), setting)
+        assert code != 0 and "NAME=NUMBER" in err and "gain_fs" not in out, setting

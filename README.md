@@ -113,7 +113,7 @@ The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.
 
 ## Testbenches
 
-Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails.
+Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
@@ -121,8 +121,14 @@ Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngs
 | negres | AC, one crystal replaced by a test port | rneg_x1_kohm, xneg_x1_kohm, rneg_x2_kohm, xneg_x2_kohm, pull_est_ppm |
 | roots | AC, both motional arms replaced by ports | sigma_pred_per_s, f_pred_ppm, tau_pred_ms, their boost values, mode_phase_deg |
 | steady | transient, both crystals seeded in antiphase, 200 cycles measured | mode_ok, and only with mode_ok = 1: idd_ua, pull_ppm, duty_pct, amp_xin_v, amp_xout_v, integration_ppm |
+| modes | AC from 1 Hz to 1 GHz, both motional arms replaced by ports | crystal_sigma_per_s, crystal_ppm, rc_sigma_max_per_s, rc_freq_khz, rc_decay_per_s, and in boost mode crystal_sigma_boost_per_s, rc_sigma_max_boost_per_s, rc_freq_boost_khz |
+| rcmode | transient, 200 us from EN rising, in run and in boost mode | rc_grows, rc_sigma_per_s, rc_freq_khz, and their boost values |
 
 The roots bench finds the crystal-mode roots from the 2 by 2 impedance matrix at the two arm ports. It is the predicted side of the growth comparison, and it tells which of the two crystal modes grows fastest.
+
+The modes bench sees every root of the loop, not only those near fs. It fits the 2 by 2 arm-port impedance over nine decades with vector fitting, with common poles and unstable poles kept, drops the poles that carry less than 1e-7 of the data, and fails when the fit is worse than 1e-3 of the peak. Every root of the loop is then an eigenvalue of the fitted port model with both motional arms attached. A root within 2 % of fs that grows or decays slower than 1 % of ws is a crystal root, and every other root is an RC mode. A positive rc_sigma_max_per_s is an RC mode that grows. The rcmode bench shows the same mode in a transient. X1 is charged by 10 mV so that the two halves differ, EN rises at 1 us, and the growth rate is read while the output difference rises from 0.5 mV to 20 mV. The frequency is that of the zero crossings after that, which in a relaxation mode is set by the large swing and not by the root.
+
+Both benches take the board capacitance of each pin from the parameter `board`, which sign-off sets from the rows and which you give to `benches/run_deck.sh` as `board=1p`.
 
 The steady bench charges the motional capacitor of each crystal through a step source in series with it (``crystal_seeded`` in ``models/crystal.spice``), so the run starts from the true operating point without ``.ic`` or ``uic``. It first searches the steady amplitude. Short runs at a 0.1 us step give the growth rate of the envelope for a charge on C1, seeds of 10 V and 200 V must bracket a stable zero of that rate, and six steps of regula falsi close in on it. Where no stable zero lies between them, the bench prints ``mode_ok = 0`` and skips the long run. Otherwise the long run starts at the found charge, settles for 40 cycles and measures more than 200 at a maximum step of 10 ns.
 
