@@ -7,8 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from roots import Arm
-from spice_output import OutputError, print_figures, read_figure_file, read_wrdata, run_folder
+from roots import Arm, read_port_matrix
+from spice_output import OutputError, print_figures, read_figure_file, run_folder
 
 FIGURES = ["crystal_sigma_per_s", "crystal_ppm", "rc_sigma_max_per_s", "rc_freq_khz", "rc_decay_per_s",
            "crystal_sigma_boost_per_s", "rc_sigma_max_boost_per_s", "rc_freq_boost_khz"]
@@ -235,26 +235,12 @@ def mode_figures(frequency, impedance, arm):
     return crystal_root, other_root
 
 
-def read_port_matrix(folder, mode):
-    names = ["port1", "port2"]
-    frequency, first = read_wrdata(folder / f"modes_{mode}_port1.txt", names, complex_values=True)
-    second_frequency, second = read_wrdata(folder / f"modes_{mode}_port2.txt", names, complex_values=True)
-    if len(second_frequency) != len(frequency) or np.any(second_frequency != frequency):
-        raise OutputError(f"{mode}: the two port runs have different sweeps")
-    impedance = np.empty((len(frequency), 2, 2), complex)
-    impedance[:, 0, 0] = first["port1"]
-    impedance[:, 1, 0] = first["port2"]
-    impedance[:, 0, 1] = second["port1"]
-    impedance[:, 1, 1] = second["port2"]
-    return frequency, impedance
-
-
 def main():
     try:
         folder = run_folder()
         values = read_figure_file(folder / "modes_arm.txt", ["arm_r1", "arm_l1", "arm_c1"])
         arm = Arm(values["arm_r1"], values["arm_l1"], values["arm_c1"])
-        roots = {mode: mode_figures(*read_port_matrix(folder, mode), arm) for mode in ("run", "boost")}
+        roots = {mode: mode_figures(*read_port_matrix(folder, mode, "modes"), arm) for mode in ("run", "boost")}
     except OutputError as error:
         print(f"modes: {error}", file=sys.stderr)
         return 1

@@ -123,11 +123,11 @@ def fastest_mode(modes):
     return max(modes, key=lambda mode: mode.sigma)
 
 
-def read_port_matrix(folder, mode):
+def read_port_matrix(folder, mode, bench="roots"):
     """Return the sweep and the 2 by 2 arm-port impedance of one mode."""
     names = ["port1", "port2"]
-    frequency, first = read_wrdata(folder / f"roots_{mode}_port1.txt", names, complex_values=True)
-    second_frequency, second = read_wrdata(folder / f"roots_{mode}_port2.txt", names, complex_values=True)
+    frequency, first = read_wrdata(folder / f"{bench}_{mode}_port1.txt", names, complex_values=True)
+    second_frequency, second = read_wrdata(folder / f"{bench}_{mode}_port2.txt", names, complex_values=True)
     if len(second_frequency) != len(frequency) or np.any(second_frequency != frequency):
         raise OutputError(f"{mode}: the two port runs have different sweeps")
     impedance = np.empty((len(frequency), 2, 2), complex)
