@@ -259,8 +259,8 @@ def port_impedance(network, frequency):
                      for f in frequency])
 
 
-def exact_crystal_roots(network):
-    """Return the two roots near +j*ws of the loop with both arms, from its state equations."""
+def loop_eigenvalues(network):
+    """Return every root of the loop with both arms, from its state equations."""
     conductance, capacitance = network
     incidence = port_incidence()
     size = 8
@@ -277,7 +277,12 @@ def exact_crystal_roots(network):
         stiffness[current, charge] -= 1 / C1
         mass[charge, charge] = 1
         stiffness[charge, current] = 1
-    values = np.linalg.eigvals(np.linalg.solve(mass, stiffness))
+    return np.linalg.eigvals(np.linalg.solve(mass, stiffness))
+
+
+def exact_crystal_roots(network):
+    """Return the two roots near +j*ws of the loop with both arms."""
+    values = loop_eigenvalues(network)
     omega = 2 * math.pi * FS
     near = [value for value in values if abs(value.imag - omega) < 0.01 * omega]
     assert len(near) == 2, near

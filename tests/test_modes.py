@@ -39,28 +39,8 @@ def network(gm, negative=0.0):
     return conductance, capacitance
 
 
-def exact_roots(net):
-    """Return every root of the loop with both arms, from its state equations."""
-    conductance, capacitance = net
-    incidence = linear.port_incidence()
-    mass = np.zeros((8, 8))
-    stiffness = np.zeros((8, 8))
-    mass[:4, :4] = capacitance
-    stiffness[:4, :4] = -conductance
-    for k in range(2):
-        current, charge = 4 + k, 6 + k
-        stiffness[:4, current] -= incidence[:, k]
-        mass[current, current] = L1
-        stiffness[current, :4] += incidence[:, k]
-        stiffness[current, current] -= R1
-        stiffness[current, charge] -= 1 / C1
-        mass[charge, charge] = 1
-        stiffness[charge, current] = 1
-    return np.linalg.eigvals(np.linalg.solve(mass, stiffness))
-
-
 def check_against_state_space(net):
-    exact_crystal, exact_other = modes.split_roots(exact_roots(net), ARM)
+    exact_crystal, exact_other = modes.split_roots(linear.loop_eigenvalues(net), ARM)
     crystal, other = modes.mode_figures(WIDE, linear.port_impedance(net, WIDE), ARM)
     expected_crystal, expected_other = modes.fastest(exact_crystal), modes.fastest(exact_other)
     print(f"    crystal {crystal.real:+.4f} against {expected_crystal.real:+.4f} 1/s, "

@@ -188,6 +188,18 @@ def control_block():
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def simulate_and_post(folder, timeout):
+    """Run deck.spice in folder and the bench's post script on it, return the post script's result."""
+    log = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(), capture_output=True,
+                         text=True, timeout=timeout)
+    assert log.returncode == 0 and "error" not in log.stdout.lower(), log.stdout[-2000:]
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=folder,
+                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    print("    " + result.stderr.strip().replace("\n", "\n    "))
+    return result
+
+
 def run_control_deck(name, circuit, control=None):
     """Run circuit lines with the bench's control script and its post script, return the result."""
     folder = fresh(name)
@@ -197,14 +209,7 @@ def run_control_deck(name, circuit, control=None):
         f"* {name}", ".param vdd = 0.9", f".param xtal_esr = {R1:g}", ".param steady_v0 = 60",
         f".include {ROOT / 'models' / 'crystal.spice'}", *circuit,
         "Xintegration 0 0 crystal_seeded v0=60", control or control_block(), ".end", ""]))
-    log = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(), capture_output=True,
-                         text=True, timeout=TIMEOUT)
-    assert log.returncode == 0 and "error" not in log.stdout.lower(), log.stdout[-2000:]
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=folder,
-                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
-    print("    " + result.stderr.strip().replace("\n", "\n    "))
-    return result
+    return simulate_and_post(folder, TIMEOUT)
 
 
 # A fake crystal whose motional current settles, from the seed, to the amplitude
@@ -287,14 +292,7 @@ def run_cell_deck(name, netlist, corner, vdd, edit=lambda text: text):
     (folder / "deck.spice").write_text("\n".join([
         *header, f".include {ROOT / 'models' / 'crystal.spice'}", f".include {ROOT / 'models' / 'pin_load.spice'}",
         f".include {netlist}", "* " + bench]))
-    log = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(), capture_output=True,
-                         text=True, timeout=TIMEOUT * 3)
-    assert log.returncode == 0 and "error" not in log.stdout.lower(), log.stdout[-2000:]
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=folder,
-                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
-    print("    " + result.stderr.strip().replace("\n", "\n    "))
-    return result
+    return simulate_and_post(folder, TIMEOUT * 3)
 
 
 def test_cell_with_en_low_rings_down_without_the_mode():
