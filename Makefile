@@ -40,6 +40,7 @@ test:
 # Runs of the study that take too long for CI
 characterise: netlists
 	$(PYTHON) benches/study/rest.py
+	$(PYTHON) benches/study/steady_boards.py
 
 # Table of results from the last sign-off report, kept with its input
 REPORT := build/signoff/xtal32k

@@ -51,17 +51,26 @@ figures=$(python3 "$config" figures "$bench") || fail "no figure list for bench 
 optional=$(python3 "$config" optional "$bench") || fail "no figure list for bench '$bench'"
 header=$(python3 "$config" header "$corner" "$vdd" "$models") || fail "no header for corner '$corner'"
 
-# Netlist the testbench when it is missing or older than its schematic
-deck=$root/build/netlist/tb_$bench.spice
-schematic=$root/xschem/tb_$bench.sch
-[ -f "$schematic" ] || fail "no testbench $schematic"
-if [ ! -s "$deck" ] || [ "$schematic" -nt "$deck" ]; then
-    command -v xschem >/dev/null || fail "xschem not found"
-    "$root/scripts/netlist.sh" "tb_$bench" || fail "xschem could not netlist tb_$bench"
+# Netlist the testbench when it is missing or older than its schematic. A
+# study may name a variant of the bench's deck in RUN_DECK_TESTBENCH instead;
+# the bench's post script and figures stay the same.
+if [ -n "${RUN_DECK_TESTBENCH:-}" ]; then
+    deck=$(realpath -m "$RUN_DECK_TESTBENCH")
+    [ -s "$deck" ] || fail "no testbench $deck"
+else
+    deck=$root/build/netlist/tb_$bench.spice
+    schematic=$root/xschem/tb_$bench.sch
+    [ -f "$schematic" ] || fail "no testbench $schematic"
+    if [ ! -s "$deck" ] || [ "$schematic" -nt "$deck" ]; then
+        command -v xschem >/dev/null || fail "xschem not found"
+        "$root/scripts/netlist.sh" "tb_$bench" || fail "xschem could not netlist tb_$bench"
+    fi
 fi
 
 # Make a fresh run folder
-run=$root/build/runs/$bench-$corner-$vdd-$(basename "$netlist" .spice)$tag
+variant=""
+[ -n "${RUN_DECK_TESTBENCH:-}" ] && variant=-$(basename "$deck" .spice)
+run=$root/build/runs/$bench$variant-$corner-$vdd-$(basename "$netlist" .spice)$tag
 rm -rf "$run"
 mkdir -p "$run"
 echo "run_deck: $bench at $corner, vdd $vdd V, cell $netlist"

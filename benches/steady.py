@@ -4,10 +4,12 @@
 import math
 import sys
 
-from spice_output import OutputError, print_figures, read_figure_file, run_folder
+import numpy as np
+
+from spice_output import OutputError, print_figures, read_figure_file, read_wrdata, run_folder
 
 FIGURES = ["mode_ok"]
-OPTIONAL_FIGURES = ["idd_ua", "pull_ppm", "duty_pct", "amp_xin_v", "amp_xout_v", "integration_ppm"]
+OPTIONAL_FIGURES = ["idd_ua", "pull_ppm", "duty_pct", "amp_xin_v", "amp_xout_v", "hf_amp_v", "integration_ppm"]
 
 SEARCH = ["bracketed", "steady_seed"]
 RUN = ["supply", "clk_rises", "reference_first", "reference_last", "reference_rises", "arm_r1", "arm_l1", "arm_c1"]
@@ -20,6 +22,14 @@ MODE_WINDOW_PPM = 2000.0
 ENVELOPE_SHARE = 0.2
 INTEGRATION_LIMIT_PPM = 0.5
 ENVELOPE_PERIODS = 10
+
+# Spectrum of the pins: the band above HF_BAND_HZ, less the bins next to each
+# harmonic of the measured frequency, resampled to whole CLK periods
+PINS = ["v(xin1)", "v(xout1)"]
+HF_BAND_HZ = 100e3
+HF_TOP_HZ = 1e6
+SAMPLES_A_PERIOD = 128
+HARMONIC_BINS = 3
 
 
 def series_resonance(run):
@@ -44,6 +54,42 @@ def integration_ppm(run):
 def free_ring_down(run, span):
     """Return the share by which the crystal alone loses amplitude over span."""
     return 1 - math.exp(-run["arm_r1"] * span / (2 * run["arm_l1"]))
+
+
+def hf_amplitude(time, wave, first, last, periods):
+    """Return the amplitude of what oscillates from HF_BAND_HZ to HF_TOP_HZ, harmonics of the clock left out.
+
+    The wave is resampled to SAMPLES_A_PERIOD points a period over whole
+    periods from first to last, so that every harmonic of the clock falls on
+    a bin, and weighted with a Hann window. The power of the band, with the
+    bins within HARMONIC_BINS of a harmonic left out, is returned as the
+    amplitude of one sine of that power. An oscillation at a harmonic of the
+    clock is not seen. The top of the band stays well below the Nyquist
+    frequency of the 0.2 us step of the written waveform.
+    """
+    if periods < 1 or last <= first:
+        raise OutputError(f"no whole period between {first} and {last} s")
+    if time[0] > first or time[-1] < last or np.any(np.diff(time) <= 0):
+        raise OutputError(f"the pin waveform from {time[0]} to {time[-1]} s does not cover the window evenly")
+    count = periods * SAMPLES_A_PERIOD
+    grid = first + (last - first) * np.arange(count) / count
+    samples = np.interp(grid, time, wave)
+    window = np.hanning(count)
+    spectrum = np.fft.rfft((samples - samples.mean()) * window)
+    bins = np.arange(len(spectrum))
+    frequency = bins / (last - first)
+    offset = bins % periods
+    harmonic = np.minimum(offset, periods - offset) <= HARMONIC_BINS
+    band = (frequency >= HF_BAND_HZ) & (frequency <= HF_TOP_HZ) & ~harmonic
+    power = np.sum(np.abs(spectrum[band]) ** 2)
+    return math.sqrt(4 * power / (count ** 2 * np.mean(window ** 2)))
+
+
+def pins_hf_amplitude(path, clock):
+    """Return the greatest amplitude above the band edge on the pins of PINS."""
+    time, waves = read_wrdata(path, PINS, False)
+    periods = whole(clock["clk_periods"], "clk_periods")
+    return max(hf_amplitude(time, waves[name], clock["clk_first"], clock["clk_last"], periods) for name in PINS)
 
 
 def steady_figures(run, clock):
@@ -93,7 +139,7 @@ def main():
         if not search["bracketed"]:
             if (folder / "steady_run.txt").exists():
                 raise OutputError("steady_run.txt exists although the search found no steady amplitude")
-            print("steady: no stable amplitude of C1 between 10 V and 200 V", file=sys.stderr)
+            print("steady: no stable amplitude of C1 between 10 V and 5,000 V", file=sys.stderr)
             print_figures({"mode_ok": 0})
             return 0
         print(f"steady: long run seeded at {search['steady_seed']:.4g} V", file=sys.stderr)
@@ -105,7 +151,10 @@ def main():
         rises = whole(run["clk_rises"], "clk_rises")
         clock_file = folder / "steady_clock.txt"
         if rises > LEAST_CLK_RISES:
-            figures = steady_figures(run, read_figure_file(clock_file, CLOCK))
+            clock = read_figure_file(clock_file, CLOCK)
+            figures = steady_figures(run, clock)
+            if figures["mode_ok"]:
+                figures["hf_amp_v"] = pins_hf_amplitude(folder / "steady_pins.txt", clock)
         elif clock_file.exists():
             raise OutputError(f"{clock_file} exists although CLK rose only {rises} times")
         else:

@@ -91,7 +91,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - Magic writes rppd and rhigh on the same layers, so a GDS step that adds EXTBlock and nSD cannot tell them apart.
      - low
      - The step takes each resistor's type from the layout script and sizes the layers as the kit's PCell does.
-     - Pending: ``todo:cell:rhigh_serpentine``.
+     - The feedback legs are 1,235 um, 4.0 MΩ each, and ``tests/test_resistors.py`` holds every netlisted resistor within 1 % of its value at res_typ and 27 C. Pending for the layout: ``todo:cell:rhigh_serpentine``.
 
 Cases found after the review
 ----------------------------
@@ -207,13 +207,13 @@ The architecture was reviewed twice more, after the section on the modes of the 
    * - 21
      - The CI budget used the simulation rate of the bare deck. At the 10 ns step the schematic runs about 25 times slower, so long steady runs at every point would not fit in 60 minutes.
      - high
-     - The CI forms are kept short. The steady bench searches the steady amplitude with short coarse runs, skips the long run where there is none, and measures 200 cycles after a settling of 40. The long runs go to ``make characterise``, and the CI time is stated at every landing.
+     - The CI forms are kept short. The steady bench searches the steady amplitude with short coarse runs, skips the long run where there is none, and measures 102 cycles after a settling of 40. The long runs go to ``make characterise``, and the CI time is stated at every landing.
      - The CI time of the landing that adds the steady bench, in the study's section on the steady state.
    * - 22
      - Differential loads in rhigh change 2.2 times over the corners, so no bias meets loop_gain and supply_current at fast_hot.
      - high
      - The loads and the resistor of the bias reference are rppd, and the 16 MΩ feedback resistors stay rhigh.
-     - Pending: the core with resistive nodes is not built yet, rows ``loop_gain`` and ``supply_current``.
+     - The input, output and boost loads and the reference resistor are rppd in the schematic, held to their values by ``tests/test_resistors.py``. ``loop_gain`` is met on the schematic. Pending: ``supply_current``, 1.88 uA at fast_hot 1.0 V with the constant-gm bias.
    * - 23
      - A boost that raises the current brings the fast RC mode back in the core with resistive nodes, and the 8/0.13 um load switch has 118 kΩ to 417 kΩ at slow_cold and 0.75 V.
      - high
@@ -223,4 +223,4 @@ The architecture was reviewed twice more, after the section on the modes of the 
      - rhigh sized at an effective width of 0.46 um comes out 9.6 % high, because the kit takes 0.04 um off the width twice. One 1,353 um leg is 4.38 MΩ.
      - low
      - Size rhigh at 3.24 kΩ a um of 0.5 um line, and hold each netlisted resistor to its value in a test.
-     - Pending: ``todo:cell:rhigh_serpentine``.
+     - The feedback legs are 1,235 um, 4.0 MΩ each, and ``tests/test_resistors.py`` holds every netlisted resistor within 1 % of its value at res_typ and 27 C. Pending for the layout: ``todo:cell:rhigh_serpentine``.

@@ -538,6 +538,24 @@ def test_run_deck_fails_on_an_unknown_corner_or_bench():
     assert run_deck("loop", "typical", "0.9V", str(STANDIN))[0] != 0
 
 
+def test_run_deck_runs_a_named_variant_of_a_testbench():
+    variant = fresh("variant") / "tb_loop_copy.spice"
+    variant.write_text(bench_deck("loop"))
+    result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
+                            env=environment(RUN_DECK_TESTBENCH=str(variant)), capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (ROOT / "build" / "runs" / "loop-tb_loop_copy-typical-0.9-xtal32k_standin" / "post.log").is_file()
+    spice_output.read_figures(result.stdout, ["gain_fs"])
+
+
+def test_run_deck_fails_on_a_missing_variant_testbench():
+    result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
+                            env=environment(RUN_DECK_TESTBENCH=str(WORK / "absent_tb.spice")),
+                            capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode != 0 and "no testbench" in result.stderr
+
+
 def test_run_deck_fails_without_ngspice():
     code, out, err = run_deck("loop", "typical", "0.9", str(STANDIN), path="/usr/bin:/bin")
     assert code != 0 and "ngspice not found" in err

@@ -59,6 +59,20 @@ def write_values(folder, name, values):
     (folder / name).write_text("".join(f"{key} = {value!r}\n" for key, value in values.items()))
 
 
+def pins_text(clock, tones=()):
+    """Return a pin waveform file over the clock window, with (pin, hz, volts) tones added to the sines."""
+    count = int((clock["clk_last"] + 2e-6 - 1.22e-3) / 0.2e-6)
+    lines = [" time v(xin1) v(xout1)"]
+    for k in range(count + 1):
+        time = 1.22e-3 + k * 0.2e-6
+        values = {"v(xin1)": 0.4 + 0.1 * math.sin(2 * math.pi * FS * time),
+                  "v(xout1)": 0.4 - 0.3 * math.sin(2 * math.pi * FS * time)}
+        for pin, hertz, volts in tones:
+            values[pin] += volts * math.sin(2 * math.pi * hertz * time + 0.3)
+        lines.append(f" {time!r} {values['v(xin1)']!r} {values['v(xout1)']!r}")
+    return "\n".join(lines) + "\n"
+
+
 def post(name, run=None, clock=None, text=None, search=None):
     folder = fresh(name)
     write_values(folder, "steady_search.txt", search or {"bracketed": 1, "steady_seed": 60.0})
@@ -66,6 +80,8 @@ def post(name, run=None, clock=None, text=None, search=None):
         write_values(folder, "steady_run.txt", run)
     if clock is not None:
         write_values(folder, "steady_clock.txt", clock)
+        if "steady_pins.txt" not in (text or {}):
+            (folder / "steady_pins.txt").write_text(pins_text(clock))
     if text is not None:
         for file_name, content in text.items():
             (folder / file_name).write_text(content)
@@ -88,6 +104,54 @@ def test_steady_window_gives_every_figure():
     assert abs(figures["idd_ua"] - 0.8) < 1e-9
     assert abs(figures["duty_pct"] - 50) < 1e-9
     assert abs(figures["amp_xin_v"] - 0.1) < 1e-9 and abs(figures["amp_xout_v"] - 0.3) < 1e-9
+
+
+def test_clean_pins_give_no_fast_oscillation():
+    assert figures_of(post("hf_clean", run_values(), clock_values()))["hf_amp_v"] < 1e-4
+
+
+def hf_of(name, tones):
+    clock = clock_values()
+    return figures_of(post(name, run_values(), clock, text={"steady_pins.txt": pins_text(clock, tones)}))["hf_amp_v"]
+
+
+def test_fast_oscillation_just_inside_and_outside_the_band():
+    assert abs(hf_of("hf_inside", [("v(xout1)", 105e3, 0.01)]) - 0.01) < 5e-4
+    assert abs(hf_of("hf_ride", [("v(xout1)", 280e3, 0.01)]) - 0.01) < 5e-4
+    assert hf_of("hf_below", [("v(xout1)", 95e3, 0.01)]) < 5e-4
+
+
+def test_greatest_fast_oscillation_of_the_two_pins_in_both_orders():
+    for big, small in (("v(xin1)", "v(xout1)"), ("v(xout1)", "v(xin1)")):
+        # 350 kHz lies between the tenth and the eleventh harmonic of the clock
+        amplitude = hf_of("hf_order", [(big, 350e3, 0.02), (small, 350e3, 0.005)])
+        assert abs(amplitude - 0.02) < 1e-3, (big, amplitude)
+
+
+def test_fast_oscillation_at_a_clock_harmonic_is_seen():
+    # A known weakness, listed in tests/misses: the bins next to each harmonic
+    # of the clock are left out, so a fast mode locked to one is not seen.
+    assert hf_of("hf_harmonic", [("v(xout1)", 9 * FS, 0.01)]) > 5e-3
+
+
+def test_missing_short_or_garbled_pin_waveforms_fail():
+    clock = clock_values()
+    whole_text = pins_text(clock)
+    cases = {
+        "hf_missing": None,
+        "hf_short": "\n".join(whole_text.splitlines()[:1000]) + "\n",
+        "hf_garbled": whole_text.replace("\n 0.00122 ", "\n 0.00122x ", 1),
+        "hf_no_xout": "\n".join(line.rsplit(" ", 1)[0] for line in whole_text.splitlines()) + "\n",
+    }
+    for name, content in cases.items():
+        folder_text = {} if content is None else {"steady_pins.txt": content}
+        result = post(name, run_values(), clock, text=folder_text)
+        if content is None:
+            (WORK / name / "steady_pins.txt").unlink()
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=WORK / name,
+                                    env=environment(SIGNOFF_DIR=str(WORK / name)), capture_output=True, text=True,
+                                    timeout=TIMEOUT)
+        assert result.returncode == 1 and not result.stdout.strip(), (name, result.stdout)
 
 
 def test_unequal_period_counts_fail_the_mode_in_both_orders():
@@ -238,7 +302,18 @@ def test_deck_measures_a_known_sine_current_and_frequency():
     assert abs(figures["pull_ppm"] - ppm) < 0.5, figures
     assert abs(figures["idd_ua"] - 0.9) < 0.9e-4, figures
     assert abs(figures["amp_xin_v"] - 0.1) < 1e-3 and abs(figures["amp_xout_v"] - 0.3) < 1e-3, figures
+    assert figures["hf_amp_v"] < 1e-4, figures
     assert abs(figures["integration_ppm"]) < 0.5
+
+
+def test_deck_measures_a_fast_oscillation_riding_on_an_output():
+    # 20 mV at 280 kHz rides on xout1, as the fast RC mode of a resistive-node
+    # core would, while the crystal mode holds
+    circuit = ["Vsupply vdd 0 dc {vdd}", "Rload vdd 0 1meg", f"Vclk clk 0 sin(0.45 0.4 {FS!r})",
+               "Vxin xin1 0 sin(0.4 0.1 32768)", "Vxout xout1 ride sin(0.4 0.3 32768)",
+               "Vride ride 0 sin(0 0.02 280k)", *sine_arm(FS)]
+    figures = figures_of(run_control_deck("fast_ride", circuit))
+    assert figures["mode_ok"] == 1 and abs(figures["hf_amp_v"] - 0.02) < 1e-3, figures
 
 
 def test_deck_measures_a_known_duty():

@@ -40,12 +40,12 @@ option numdgt=12
 save v(clk) v(xin1) v(xout1) i(vsupply) v.xcrystal1.vseed#branch v.xintegration.vseed#branch
 
 * Search the steady amplitude first. Short runs at a coarse step give the
-* growth rate of the envelope for a seed on C1. Seeds of 10 V and 200 V must
+* growth rate of the envelope for a seed on C1. Seeds of 10 V and 5,000 V must
 * bracket a stable zero of that rate, and six steps of regula falsi on the
 * logarithm of the seed close in on it. The long run then starts settled, and
 * it is skipped when no stable zero lies in the bracket.
 set log_low = 2.302585
-set log_high = 5.298317
+set log_high = 8.517193
 set search_run = 0
 set search_side = 0
 while $search_run < 8
@@ -109,11 +109,11 @@ else
 end
 print bracketed steady_seed > steady_search.txt
 
-* settle 40 cycles, then keep 200 at a 10 ns maximum step
+* settle 40 cycles, then keep 103 at a 10 ns maximum step
 if $&bracketed
   alterparam steady_v0 = $&steady_seed
   reset
-  tran 0.2u 7.45m 1.22m 10n
+  tran 0.2u 4.36m 1.22m 10n
   let supply = @vsupply[dc]
   let half = supply / 2
   let samples = length(time)
@@ -158,6 +158,12 @@ if $&bracketed
     meas tran motional_head pp v.xcrystal1.vseed#branch from=$&clk_first to=$&head_end
     meas tran motional_tail pp v.xcrystal1.vseed#branch from=$&tail_start to=$&clk_last
     print clk_first clk_last clk_periods motional_rises idd_avg clk_integral xin_max xin_min xout_max xout_min motional_head motional_tail > steady_clock.txt
+
+    * pin waveforms on an even step of 0.2 us, for the spectrum above 100 kHz
+    linearize v(xin1) v(xout1)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata steady_pins.txt v(xin1) v(xout1)
   end
 end
 .endc

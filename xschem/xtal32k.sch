@@ -16,7 +16,7 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=xin2}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=xout2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=1u
-w=1u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -28,8 +28,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MP1
 l=1u
-w=8u
-ng=1
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -40,7 +40,7 @@ C {lab_pin.sym} 260 30 0 1 {name=l7 sig_type=std_logic lab=xout1}
 C {lab_pin.sym} 260 0 0 1 {name=l8 sig_type=std_logic lab=vtail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MN2
 l=1u
-w=1u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -52,8 +52,8 @@ C {lab_pin.sym} 500 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP2
 l=1u
-w=8u
-ng=1
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -64,8 +64,8 @@ C {lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=xout2}
 C {lab_pin.sym} 740 0 0 1 {name=l16 sig_type=std_logic lab=vtail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPT
 l=4u
-w=40u
-ng=4
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -400,7 +400,7 @@ C {lab_pin.sym} 1700 630 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 600 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RF10
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -411,7 +411,7 @@ C {lab_pin.sym} 0 970 0 1 {name=l129 sig_type=std_logic lab=xout1}
 C {lab_pin.sym} 0 1030 0 1 {name=l130 sig_type=std_logic lab=rf1_1}
 C {sg13g2_pr/rhigh.sym} 240 1000 0 0 {name=RF11
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -422,7 +422,7 @@ C {lab_pin.sym} 240 970 0 1 {name=l131 sig_type=std_logic lab=rf1_1}
 C {lab_pin.sym} 240 1030 0 1 {name=l132 sig_type=std_logic lab=rf1_2}
 C {sg13g2_pr/rhigh.sym} 480 1000 0 0 {name=RF12
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -433,7 +433,7 @@ C {lab_pin.sym} 480 970 0 1 {name=l133 sig_type=std_logic lab=rf1_2}
 C {lab_pin.sym} 480 1030 0 1 {name=l134 sig_type=std_logic lab=rf1_3}
 C {sg13g2_pr/rhigh.sym} 720 1000 0 0 {name=RF13
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -444,7 +444,7 @@ C {lab_pin.sym} 720 970 0 1 {name=l135 sig_type=std_logic lab=rf1_3}
 C {lab_pin.sym} 720 1030 0 1 {name=l136 sig_type=std_logic lab=xin1}
 C {sg13g2_pr/rhigh.sym} 960 1000 0 0 {name=RF20
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -455,7 +455,7 @@ C {lab_pin.sym} 960 970 0 1 {name=l137 sig_type=std_logic lab=xout2}
 C {lab_pin.sym} 960 1030 0 1 {name=l138 sig_type=std_logic lab=rf2_1}
 C {sg13g2_pr/rhigh.sym} 1200 1000 0 0 {name=RF21
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -466,7 +466,7 @@ C {lab_pin.sym} 1200 970 0 1 {name=l139 sig_type=std_logic lab=rf2_1}
 C {lab_pin.sym} 1200 1030 0 1 {name=l140 sig_type=std_logic lab=rf2_2}
 C {sg13g2_pr/rhigh.sym} 1440 1000 0 0 {name=RF22
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -477,7 +477,7 @@ C {lab_pin.sym} 1440 970 0 1 {name=l141 sig_type=std_logic lab=rf2_2}
 C {lab_pin.sym} 1440 1030 0 1 {name=l142 sig_type=std_logic lab=rf2_3}
 C {sg13g2_pr/rhigh.sym} 1680 1000 0 0 {name=RF23
 w=0.5u
-l=1353u
+l=1235u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -486,51 +486,366 @@ m=1
 }
 C {lab_pin.sym} 1680 970 0 1 {name=l143 sig_type=std_logic lab=rf2_3}
 C {lab_pin.sym} 1680 1030 0 1 {name=l144 sig_type=std_logic lab=xin2}
-C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RREF
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RREF0
 w=0.5u
-l=880u
-model=rhigh
+l=295.1u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
 C {lab_pin.sym} 0 1170 0 1 {name=l145 sig_type=std_logic lab=ref_res}
-C {lab_pin.sym} 0 1230 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 240 1200 0 0 {name=RDA
+C {lab_pin.sym} 0 1230 0 1 {name=l146 sig_type=std_logic lab=rref_1}
+C {sg13g2_pr/rppd.sym} 240 1200 0 0 {name=RREF1
 w=0.5u
-l=1352u
-model=rhigh
+l=295.1u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 240 1170 0 1 {name=l147 sig_type=std_logic lab=xout1}
-C {lab_pin.sym} 240 1230 0 1 {name=l148 sig_type=std_logic lab=xout2}
-C {sg13g2_pr/rhigh.sym} 480 1200 0 0 {name=RDB1
+C {lab_pin.sym} 240 1170 0 1 {name=l147 sig_type=std_logic lab=rref_1}
+C {lab_pin.sym} 240 1230 0 1 {name=l148 sig_type=std_logic lab=rref_2}
+C {sg13g2_pr/rppd.sym} 480 1200 0 0 {name=RREF2
 w=0.5u
-l=150u
-model=rhigh
+l=295.1u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 480 1170 0 1 {name=l149 sig_type=std_logic lab=xout1}
-C {lab_pin.sym} 480 1230 0 1 {name=l150 sig_type=std_logic lab=rdb_1}
-C {sg13g2_pr/rhigh.sym} 720 1200 0 0 {name=RDB2
+C {lab_pin.sym} 480 1170 0 1 {name=l149 sig_type=std_logic lab=rref_2}
+C {lab_pin.sym} 480 1230 0 1 {name=l150 sig_type=std_logic lab=rref_3}
+C {sg13g2_pr/rppd.sym} 720 1200 0 0 {name=RREF3
 w=0.5u
-l=150u
-model=rhigh
+l=295.1u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 720 1170 0 1 {name=l151 sig_type=std_logic lab=rdb_2}
-C {lab_pin.sym} 720 1230 0 1 {name=l152 sig_type=std_logic lab=xout2}
-C {devices/code_shown.sym} 0 1400 0 0 {name=operating_point only_toplevel=false value="
+C {lab_pin.sym} 720 1170 0 1 {name=l151 sig_type=std_logic lab=rref_3}
+C {lab_pin.sym} 720 1230 0 1 {name=l152 sig_type=std_logic lab=rref_4}
+C {sg13g2_pr/rppd.sym} 960 1200 0 0 {name=RREF4
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 960 1170 0 1 {name=l153 sig_type=std_logic lab=rref_4}
+C {lab_pin.sym} 960 1230 0 1 {name=l154 sig_type=std_logic lab=rref_5}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RREF5
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1170 0 1 {name=l155 sig_type=std_logic lab=rref_5}
+C {lab_pin.sym} 1200 1230 0 1 {name=l156 sig_type=std_logic lab=rref_6}
+C {sg13g2_pr/rppd.sym} 1440 1200 0 0 {name=RREF6
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1440 1170 0 1 {name=l157 sig_type=std_logic lab=rref_6}
+C {lab_pin.sym} 1440 1230 0 1 {name=l158 sig_type=std_logic lab=rref_7}
+C {sg13g2_pr/rppd.sym} 1680 1200 0 0 {name=RREF7
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1680 1170 0 1 {name=l159 sig_type=std_logic lab=rref_7}
+C {lab_pin.sym} 1680 1230 0 1 {name=l160 sig_type=std_logic lab=rref_8}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RREF8
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1370 0 1 {name=l161 sig_type=std_logic lab=rref_8}
+C {lab_pin.sym} 0 1430 0 1 {name=l162 sig_type=std_logic lab=rref_9}
+C {sg13g2_pr/rppd.sym} 240 1400 0 0 {name=RREF9
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 240 1370 0 1 {name=l163 sig_type=std_logic lab=rref_9}
+C {lab_pin.sym} 240 1430 0 1 {name=l164 sig_type=std_logic lab=rref_10}
+C {sg13g2_pr/rppd.sym} 480 1400 0 0 {name=RREF10
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 480 1370 0 1 {name=l165 sig_type=std_logic lab=rref_10}
+C {lab_pin.sym} 480 1430 0 1 {name=l166 sig_type=std_logic lab=rref_11}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RREF11
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 720 1370 0 1 {name=l167 sig_type=std_logic lab=rref_11}
+C {lab_pin.sym} 720 1430 0 1 {name=l168 sig_type=std_logic lab=rref_12}
+C {sg13g2_pr/rppd.sym} 960 1400 0 0 {name=RREF12
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 960 1370 0 1 {name=l169 sig_type=std_logic lab=rref_12}
+C {lab_pin.sym} 960 1430 0 1 {name=l170 sig_type=std_logic lab=rref_13}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RREF13
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1370 0 1 {name=l171 sig_type=std_logic lab=rref_13}
+C {lab_pin.sym} 1200 1430 0 1 {name=l172 sig_type=std_logic lab=rref_14}
+C {sg13g2_pr/rppd.sym} 1440 1400 0 0 {name=RREF14
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1440 1370 0 1 {name=l173 sig_type=std_logic lab=rref_14}
+C {lab_pin.sym} 1440 1430 0 1 {name=l174 sig_type=std_logic lab=rref_15}
+C {sg13g2_pr/rppd.sym} 1680 1400 0 0 {name=RREF15
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1680 1370 0 1 {name=l175 sig_type=std_logic lab=rref_15}
+C {lab_pin.sym} 1680 1430 0 1 {name=l176 sig_type=std_logic lab=rref_16}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RREF16
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1570 0 1 {name=l177 sig_type=std_logic lab=rref_16}
+C {lab_pin.sym} 0 1630 0 1 {name=l178 sig_type=std_logic lab=rref_17}
+C {sg13g2_pr/rppd.sym} 240 1600 0 0 {name=RREF17
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 240 1570 0 1 {name=l179 sig_type=std_logic lab=rref_17}
+C {lab_pin.sym} 240 1630 0 1 {name=l180 sig_type=std_logic lab=rref_18}
+C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=RREF18
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 480 1570 0 1 {name=l181 sig_type=std_logic lab=rref_18}
+C {lab_pin.sym} 480 1630 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RIN0
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 720 1570 0 1 {name=l183 sig_type=std_logic lab=xin1}
+C {lab_pin.sym} 720 1630 0 1 {name=l184 sig_type=std_logic lab=rin_1}
+C {sg13g2_pr/rppd.sym} 960 1600 0 0 {name=RIN1
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 960 1570 0 1 {name=l185 sig_type=std_logic lab=rin_1}
+C {lab_pin.sym} 960 1630 0 1 {name=l186 sig_type=std_logic lab=rin_2}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RIN2
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1570 0 1 {name=l187 sig_type=std_logic lab=rin_2}
+C {lab_pin.sym} 1200 1630 0 1 {name=l188 sig_type=std_logic lab=rin_3}
+C {sg13g2_pr/rppd.sym} 1440 1600 0 0 {name=RIN3
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1440 1570 0 1 {name=l189 sig_type=std_logic lab=rin_3}
+C {lab_pin.sym} 1440 1630 0 1 {name=l190 sig_type=std_logic lab=xin2}
+C {sg13g2_pr/rppd.sym} 1680 1600 0 0 {name=ROUT0
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1680 1570 0 1 {name=l191 sig_type=std_logic lab=xout1}
+C {lab_pin.sym} 1680 1630 0 1 {name=l192 sig_type=std_logic lab=rout_1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=ROUT1
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1770 0 1 {name=l193 sig_type=std_logic lab=rout_1}
+C {lab_pin.sym} 0 1830 0 1 {name=l194 sig_type=std_logic lab=xout2}
+C {sg13g2_pr/rppd.sym} 240 1800 0 0 {name=RDB10
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 240 1770 0 1 {name=l195 sig_type=std_logic lab=xout1}
+C {lab_pin.sym} 240 1830 0 1 {name=l196 sig_type=std_logic lab=rdb1_1}
+C {sg13g2_pr/rppd.sym} 480 1800 0 0 {name=RDB11
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 480 1770 0 1 {name=l197 sig_type=std_logic lab=rdb1_1}
+C {lab_pin.sym} 480 1830 0 1 {name=l198 sig_type=std_logic lab=rdb1_2}
+C {sg13g2_pr/rppd.sym} 720 1800 0 0 {name=RDB12
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 720 1770 0 1 {name=l199 sig_type=std_logic lab=rdb1_2}
+C {lab_pin.sym} 720 1830 0 1 {name=l200 sig_type=std_logic lab=rdb_1}
+C {sg13g2_pr/rppd.sym} 960 1800 0 0 {name=RDB20
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 960 1770 0 1 {name=l201 sig_type=std_logic lab=rdb_2}
+C {lab_pin.sym} 960 1830 0 1 {name=l202 sig_type=std_logic lab=rdb2_1}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RDB21
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1770 0 1 {name=l203 sig_type=std_logic lab=rdb2_1}
+C {lab_pin.sym} 1200 1830 0 1 {name=l204 sig_type=std_logic lab=rdb2_2}
+C {sg13g2_pr/rppd.sym} 1440 1800 0 0 {name=RDB22
+w=0.5u
+l=295.1u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1440 1770 0 1 {name=l205 sig_type=std_logic lab=rdb2_2}
+C {lab_pin.sym} 1440 1830 0 1 {name=l206 sig_type=std_logic lab=xout2}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CD1
+w=19.95u
+l=19.95u
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {lab_pin.sym} 0 1970 0 1 {name=l207 sig_type=std_logic lab=xin1}
+C {lab_pin.sym} 0 2030 0 1 {name=l208 sig_type=std_logic lab=xout1}
+C {sg13g2_pr/cap_cmim.sym} 240 2000 0 0 {name=CD2
+w=19.95u
+l=19.95u
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {lab_pin.sym} 240 1970 0 1 {name=l209 sig_type=std_logic lab=xin2}
+C {lab_pin.sym} 240 2030 0 1 {name=l210 sig_type=std_logic lab=xout2}
+C {devices/code_shown.sym} 0 2000 0 0 {name=operating_point only_toplevel=false value="
 * bias state at start, from the supply
-.nodeset v(vbp)=\{0.63*vdd\} v(vbn)=\{0.235*vdd\} v(vtail)=\{0.65*vdd\} v(start_a)=\{0.9*vdd\} v(start_b)=\{0.78*vdd\}
+.nodeset v(vbp)=\{vdd-0.38\} v(vbn)=\{0.25\} v(vtail)=\{vdd-0.25\} v(start_a)=\{vdd-0.06\} v(start_b)=\{vdd-0.14\}
 "}

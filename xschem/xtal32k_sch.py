@@ -12,13 +12,13 @@ PORTS = [
 # name, kind, drain, gate, source, body, w, l
 MOS = [
     # core inverters, pFET sources on the shared tail node
-    ("MN1", "n", "xout1", "xin1", "VSS", "VSS", 1, 1),
-    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 8, 1),
-    ("MN2", "n", "xout2", "xin2", "VSS", "VSS", 1, 1),
-    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 8, 1),
+    ("MN1", "n", "xout1", "xin1", "VSS", "VSS", 5, 1),
+    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 40, 1),
+    ("MN2", "n", "xout2", "xin2", "VSS", "VSS", 5, 1),
+    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 40, 1),
 
     # run tail current
-    ("MPT", "p", "vtail", "vbp", "VDD", "VDD", 40, 4),
+    ("MPT", "p", "vtail", "vbp", "VDD", "VDD", 160, 4),
 
     # boost load switch
     ("MNRD", "n", "rdb_1", "BOOST", "rdb_2", "VSS", 8, 0.13),
@@ -64,28 +64,59 @@ MOS = [
 
 # Wide devices are drawn in fingers, because the kit's model of one finger
 # over 10 um gave a fraction of the mirrored current.
-FINGERS = {"MPT": 4}
+FINGERS = {"MPT": 16, "MP1": 8, "MP2": 8}
 
-# name, plus, minus, w, l
+# name, kind, plus, minus, w, l, value in ohm at res_typ and 27 C
+# The 16 MOhm feedback resistors are rhigh, sized at 3.24 kOhm a um of 0.5 um
+# line. The differential loads set the stage gain and the pulling, so they are
+# rppd, which moves far less over the corners than rhigh. Every rppd leg is
+# the same 150 kOhm line.
 FEEDBACK_LEGS = 4
-FEEDBACK_LEG_UM = 1353.0
+FEEDBACK_LEG_UM = 1235.0
+FEEDBACK_LEG_OHM = 4e6
+LOAD_LEG_UM = 295.1
+LOAD_LEG_OHM = 150e3
+INPUT_LOAD_LEGS = 4
+OUTPUT_LOAD_LEGS = 2
 RES = []
+
+
+def series(name, kind, first, last, legs, length, ohm):
+    nodes = [first] + [f"{name.lower()}_{k}" for k in range(1, legs)] + [last]
+    for k in range(legs):
+        RES.append((f"{name}{k}", kind, nodes[k], nodes[k + 1], 0.5, length, ohm))
+
+
 for side in (1, 2):
-    nodes = [f"xout{side}"] + [f"rf{side}_{k}" for k in range(1, FEEDBACK_LEGS)] + [f"xin{side}"]
-    for k in range(FEEDBACK_LEGS):
-        RES.append((f"RF{side}{k}", nodes[k], nodes[k + 1], 0.5, FEEDBACK_LEG_UM))
-RES.append(("RREF", "ref_res", "VSS", 0.5, 880.0))
+    series(f"RF{side}", "rhigh", f"xout{side}", f"xin{side}", FEEDBACK_LEGS, FEEDBACK_LEG_UM, FEEDBACK_LEG_OHM)
+# The reference resistor sets the bias gm, so it is rppd too: 2.85 MOhm
+REFERENCE_LEGS = 19
+series("RREF", "rppd", "ref_res", "VSS", REFERENCE_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
 
-# differential loads, seen only by the antiphase mode; BOOST adds the second
-RES.append(("RDA", "xout1", "xout2", 0.5, 1352.0))
-RES.append(("RDB1", "xout1", "rdb_1", 0.5, 150.0))
-RES.append(("RDB2", "rdb_2", "xout2", 0.5, 150.0))
+# differential loads, seen only by the antiphase mode: 600 kOhm between the
+# inputs and 300 kOhm between the outputs
+series("RIN", "rppd", "xin1", "xin2", INPUT_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
+series("ROUT", "rppd", "xout1", "xout2", OUTPUT_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
 
-# Start the operating point from the running state of the reference, as a
-# fraction of the supply. From 0 V Newton fails on the start-up stack, whose
+# BOOST adds a second output load of 900 kOhm through its switch
+BOOST_LOAD_LEGS = 3
+series("RDB1", "rppd", "xout1", "rdb_1", BOOST_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
+series("RDB2", "rppd", "rdb_2", "xout2", BOOST_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
+
+# name, plus (top plate), minus (bottom plate), w, l
+# A MIM capacitor from each inverter's input to its output damps the fast RC
+# mode that the resistive nodes bring. Its bottom plate, the one with more
+# capacitance to the substrate, is on the output.
+CAPS = [
+    ("CD1", "xin1", "xout1", 19.95, 19.95),
+    ("CD2", "xin2", "xout2", 19.95, 19.95),
+]
+
+# Start the operating point near the running state of the reference and the
+# core, in volts. From 0 V Newton fails on the start-up stack, whose
 # inner nodes sit between two devices that are off, and ngspice then falls
 # back to gmin stepping.
-NODESET = [("vbp", 0.63), ("vbn", 0.235), ("vtail", 0.65), ("start_a", 0.9), ("start_b", 0.78)]
+NODESET = [("vbp", "vdd-0.38"), ("vbn", "0.25"), ("vtail", "vdd-0.25"), ("start_a", "vdd-0.06"), ("start_b", "vdd-0.14")]
 
 
 def um(value):
@@ -121,25 +152,36 @@ def main(path):
             index += 1
             label(lines, x + dx, y + dy, net, flip, index)
 
-    # rhigh legs
-    for k, (name, plus, minus, w, l) in enumerate(RES):
+    # resistor legs
+    for k, (name, kind, plus, minus, w, l, _) in enumerate(RES):
         x = (k % 8) * 240
         y = 1000 + (k // 8) * 200
         lines.append(
-            f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name}\nw={um(w)}\nl={um(l)}\n"
-            f"model=rhigh\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n}}")
+            f"C {{sg13g2_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\nw={um(w)}\nl={um(l)}\n"
+            f"model={kind}\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n}}")
+        for dy, net in ((-30, plus), (30, minus)):
+            index += 1
+            label(lines, x, y + dy, net, 1, index)
+
+    # damping capacitors
+    for k, (name, plus, minus, w, l) in enumerate(CAPS):
+        x = k * 240
+        y = 1000 + (len(RES) // 8 + 1) * 200
+        lines.append(
+            f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nw={um(w)}\nl={um(l)}\n"
+            f"model=cap_cmim\nspiceprefix=X\nm=1\n}}")
         for dy, net in ((-30, plus), (30, minus)):
             index += 1
             label(lines, x, y + dy, net, 1, index)
 
     # operating-point guess, netlisted inside the subcircuit
-    guess = " ".join(f"v({net})=\\{{{share}*vdd\\}}" for net, share in NODESET)
-    lines.append(f"C {{devices/code_shown.sym}} 0 1400 0 0 {{name=operating_point only_toplevel=false value=\"\n"
+    guess = " ".join(f"v({net})=\\{{{value}\\}}" for net, value in NODESET)
+    lines.append(f"C {{devices/code_shown.sym}} 0 2000 0 0 {{name=operating_point only_toplevel=false value=\"\n"
                  f"* bias state at start, from the supply\n.nodeset {guess}\n\"}}")
 
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"xtal32k_sch: wrote {path} with {len(MOS)} transistors and {len(RES)} resistors")
+    print(f"xtal32k_sch: wrote {path} with {len(MOS)} transistors, {len(RES)} resistors and {len(CAPS)} capacitors")
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ The sign-off writes its report to `build/signoff/xtal32k/`.
 
 `make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
 
-Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`).
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py` and the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`).
 
 ## Corners
 
@@ -113,14 +113,14 @@ The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.
 
 ## Testbenches
 
-Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails.
+Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails. Set `RUN_DECK_TESTBENCH` to the path of a variant of the bench's deck to run that variant with the bench's post script, as `benches/study/steady_boards.py` does.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
 | loop | AC, Tian's double injection at xin1 | gain_fs (in-phase part at fs), mag_fs, phase_fs_deg, gain_fs_boost |
 | negres | AC, one crystal replaced by a test port | rneg_x1_kohm, xneg_x1_kohm, rneg_x2_kohm, xneg_x2_kohm, pull_est_ppm |
 | roots | AC, both motional arms replaced by ports | sigma_pred_per_s, f_pred_ppm, tau_pred_ms, their boost values, mode_phase_deg |
-| steady | transient, both crystals seeded in antiphase, 200 cycles measured | mode_ok, and only with mode_ok = 1: idd_ua, pull_ppm, duty_pct, amp_xin_v, amp_xout_v, integration_ppm |
+| steady | transient, both crystals seeded in antiphase, 102 cycles measured | mode_ok, and only with mode_ok = 1: idd_ua, pull_ppm, duty_pct, amp_xin_v, amp_xout_v, hf_amp_v, integration_ppm |
 | modes | AC from 1 Hz to 1 GHz, both motional arms replaced by ports | crystal_sigma_per_s, crystal_ppm, rc_sigma_max_per_s, rc_freq_khz, rc_decay_per_s, and in boost mode crystal_sigma_boost_per_s, rc_sigma_max_boost_per_s, rc_freq_boost_khz |
 | rcmode | transient, 200 us from EN rising, in run and in boost mode | rc_grows, rc_sigma_per_s, rc_freq_khz, and their boost values |
 
@@ -130,9 +130,11 @@ The modes bench sees every root of the loop, not only those near fs. It fits the
 
 Both benches take the board capacitance of each pin from the parameter `board`, which sign-off sets from the rows and which you give to `benches/run_deck.sh` as `board=1p`.
 
-The steady bench charges the motional capacitor of each crystal through a step source in series with it (``crystal_seeded`` in ``models/crystal.spice``), so the run starts from the true operating point without ``.ic`` or ``uic``. It first searches the steady amplitude. Short runs at a 0.1 us step give the growth rate of the envelope for a charge on C1, seeds of 10 V and 200 V must bracket a stable zero of that rate, and six steps of regula falsi close in on it. Where no stable zero lies between them, the bench prints ``mode_ok = 0`` and skips the long run. Otherwise the long run starts at the found charge, settles for 40 cycles and measures more than 200 at a maximum step of 10 ns.
+The steady bench charges the motional capacitor of each crystal through a step source in series with it (``crystal_seeded`` in ``models/crystal.spice``), so the run starts from the true operating point without ``.ic`` or ``uic``. It first searches the steady amplitude. Short runs at a 0.1 us step give the growth rate of the envelope for a charge on C1, seeds of 10 V and 5,000 V must bracket a stable zero of that rate, and six steps of regula falsi close in on it. Where no stable zero lies between them, the bench prints ``mode_ok = 0`` and skips the long run. Otherwise the long run starts at the found charge, settles for 40 cycles and measures 102 at a maximum step of 10 ns.
 
 The bench prints ``mode_ok = 1`` only when the count of CLK periods equals the count of motional-current periods, the frequency lies within 2,000 ppm of fs and the envelope changes by less than a fifth of a free ring-down of the crystal over the window. Otherwise it prints ``mode_ok = 0`` and no other figure, so every steady row fails. A third crystal, shorted on itself and seeded the same way, rings at fs but for the integration error of the run (about −0.33 ppm at 10 ns), and the bench fails when that error exceeds 0.5 ppm. The pull is not corrected by it.
+
+``hf_amp_v`` is the amplitude of whatever oscillates on xin1 or xout1 between 100 kHz and 1 MHz, the greater of the two. The pins are written at an even 0.2 us step, resampled to 128 points a CLK period over whole periods and weighted with a Hann window, and the power of the band, less three bins on either side of each harmonic of the clock, is given as the amplitude of one sine. An oscillation locked to a harmonic of the clock is therefore not seen. ngspice returns each ``meas`` time to seven digits, 1 ns at these times, so the pull is read to about ±0.3 ppm over the 102 periods.
 
 | Steady figure | Meaning |
 | --- | --- |
