@@ -239,35 +239,35 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - Severity
      - Proposed fix
      - Held by
-   * - 25
+   * - 26
      - The steady supply current at fast_hot 1.0 V is 1.88 uA (1.94 uA in mismatch sample 9). The core tail alone draws 1.63 uA there, against 1.24 uA at typical. At 0.8 times the tail the current is still 1.59 uA while the loop gain at fast_hot 0.75 V falls to 3.08.
      - high
      - A tail of about 1.2 uA at fast_hot, and under 0.25 uA for everything else, for example a reference at a quarter of its current with a larger mirror ratio.
      - Pending ``xtal32k:spec:supply_current*``, the bias issue.
-   * - 26
+   * - 27
      - BOOST adds no current and lowers the loop gain (4.00 to 3.09 at fast_hot 0.75 V), so the predicted ratio of time constants is 1.43 to 1.47 at the six points, against 0.5.
      - high
      - A switched tail leg of added 10 um fingers, with the input load opened and the output load lowered in boost, keeping damping.
      - Pending ``xtal32k:spec:boost_growth``, the boost issue.
-   * - 27
+   * - 28
      - The root near 280 kHz grows from about 1.27 times the tail current at slow_cold and fast_hot 1.0 V. At ss, -40 C, res_wcs and cap_bcs, 1.0 V and 0.5 pF (slow_cold with the MIM 10 % low) it grows at 2.3e4 /s, and from EN rising with charged crystals CLK runs near 280 kHz for 3 ms while the crystal grows beneath. With BOOST high there is no fast mode. Mismatch alone does not bring it back.
      - medium
      - A 0.7 pF MIM held the crossing at -2.7e5 /s, but moved pulling at slow_cold 0.75 V and 2 pF from -16.4 ppm to -19.3 ppm. Otherwise start always with BOOST high and keep the boost damping.
      - Not held by a row yet; the crossing is not a locked corner.
-   * - 28
+   * - 29
      - The tail has 79.7 mV of headroom at slow_cold 0.75 V against its own saturation voltage of 81.8 mV, and 77.2 mV to 82.7 mV over 20 samples. A tail of twice the width gave only 1.83 times the current.
      - medium
      - A lower source-gate voltage of the core pFET, for example a wider pFET, checked again for loop gain at fast_hot.
      - The bias issue (100 mV at the boosted current).
-   * - 29
+   * - 30
      - The rcmode bench cannot run at slow_cold 0.75 V, where the EN-low operating point needs gmin stepping, and it reports rc_grows = 1 for the kick of the bias starting (vbp dips 56 mV, the output difference reaches 1.18 V and decays at about 3e5 /s).
      - low
      - Read the growth after the bias settles, and hold vtail and cmp_tail at VDD while EN is low.
      - The stretch row ``rc_mode_from_enable``, the enable issue.
-   * - 30
+   * - 31
      - The nfet_widened fault leaves the operating-point current at fast_hot 1.0 V at 1.806 uA with a 50/1 um nFET, because the tail sets the current.
      - low
-     - Keep it as the listed miss the plan expects once finding 25 is mended.
+     - Keep it as the listed miss the plan expects once finding 26 is mended.
      - ``todo:fault:nfet_widened``.
 
 The review found sound, with its numbers: the loop gain of 4.00 to 5.44 at the six points, a growing crystal root at every corner, supply and board, every other root decaying at the locked corners in run and boost mode, the steady state with an asymmetric mismatch sample (pull -9.0 ppm, duty 50.5 % at slow_cold 0.75 V), the EN-low state, and the boost switch at 52 kΩ or less against 450 kΩ a side. It also noted that the negres bench's pull_est_ppm (+55 ppm to +291 ppm) has the opposite sign to the roots bench and the steady pulling, so it is not quoted as a pulling figure.
