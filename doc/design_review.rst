@@ -267,7 +267,7 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
    * - 31
      - The nfet_widened fault leaves the operating-point current at fast_hot 1.0 V at 1.806 uA with a 50/1 um nFET, because the tail sets the current.
      - low
-     - Keep it as the listed miss the plan expects once finding 26 is mended.
+     - Keep it as the listed miss that the architecture's section "Sign-off" foresees, once finding 26 is mended.
      - ``todo:fault:nfet_widened``.
 
 The review found sound, with its numbers: the loop gain of 4.00 to 5.44 at the six points, a growing crystal root at every corner, supply and board, every other root decaying at the locked corners in run and boost mode, the steady state with an asymmetric mismatch sample (pull -9.0 ppm, duty 50.5 % at slow_cold 0.75 V), the EN-low state, and the boost switch at 52 kΩ or less against 450 kΩ a side. It also noted that the negres bench's pull_est_ppm (+55 ppm to +291 ppm) has the opposite sign to the roots bench and the steady pulling, so it is not quoted as a pulling figure.

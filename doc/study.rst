@@ -6,7 +6,7 @@ xtal32k closes one loop through two crystals and two self-biased inverters, and 
 The core with resistive nodes
 -----------------------------
 
-The schematic ``xschem/xtal32k.sch`` now holds both ends of each crystal resistive, as the plan's section "Modes of the loop" proposes. The sections after this one describe the first schematic, with capacitive nodes, and their figures were made on it.
+The schematic ``xschem/xtal32k.sch`` now holds both ends of each crystal resistive, as the section "Modes of the loop" of the xtal32k architecture proposes. The sections after this one describe the first schematic, with capacitive nodes, and their figures were made on it.
 
 =====================  ======================================================  ======================================
 Part                   Drawn                                                   Value at res_typ and 27 C
@@ -24,7 +24,7 @@ boost load             RDB1, RDB2, 3 rppd legs each, through MNRD 8/0.13 um    9
 
 Every leg of rppd is the same 150 kOhm line, and ``tests/test_resistors.py`` holds each netlisted resistor within 1 % of the table's value by an operating point of the kit's models. The pFET is drawn in fingers of 5 um, because the kit's model of a single 40 um finger needed 0.53 V of source-gate voltage at slow_cold and 0.57 uA, against 0.39 V in fingers. The reference resistor moved from rhigh to rppd. With rhigh the core drew 0.69 uA at slow_cold and 2.2 uA at fast_hot, and the gm of fast_hot brought back the fast root at 0.5 pF (``benches/run_deck.sh modes fast_hot 1.0`` with ``board=0.5p``, 1.9e5 /s at 359 kHz). With rppd the gm of the core stays between 33.8 uS and 38.2 uS at every corner (``benches/study/core_map.py``, 16 tail fingers).
 
-The tail has 80 mV of headroom at slow_cold and 0.75 V at the drawn current (``benches/study/core_map.py``), short of the 100 mV that the plan asks for at the boosted current. It has 263 mV at typical 0.75 V and 435 mV at fast_hot 0.75 V.
+The tail has 80 mV of headroom at slow_cold and 0.75 V at the drawn current (``benches/study/core_map.py``), short of the 100 mV that the architecture's section "Modes of the loop" asks for at the boosted current. It has 263 mV at typical 0.75 V and 435 mV at fast_hot 0.75 V.
 
 Map
 ~~~
@@ -67,7 +67,7 @@ damping 0.3 pF        4.01 to 5.46    45.1 to 85.2      5.61e5 to 1.01e6       -
 damping 1 pF          3.98 to 5.38    42.4 to 75.7      decays                 -137 to -52.9     none grows
 ====================  ==============  ================  =====================  ================  ==============
 
-The window of the drawn loads and damping is narrow in gm. The loop gain of 3 needs about 13 fingers at fast_hot (0.81 times the drawn gm), and a root near 300 kHz grows from 21 or 22 fingers (1.28 to 1.33 times the drawn gm, 1.55 at typical 0.75 V), at every corner alike, because the constant-gm bias gives every corner nearly the same gm. The probe of the plan saw the same root at 1.3 times its gm at slow_cold. A heavier input load (400 kOhm) widens the margin to 1.54 but leaves a loop gain of 3.12 at fast_hot 0.75 V. More damping (1 pF) removes the fast root at every tail but moves the small-signal root to -137 ppm. The small-signal pulling falls with gm and rises again where the fast root appears.
+The window of the drawn loads and damping is narrow in gm. The loop gain of 3 needs about 13 fingers at fast_hot (0.81 times the drawn gm), and a root near 300 kHz grows from 21 or 22 fingers (1.28 to 1.33 times the drawn gm, 1.55 at typical 0.75 V), at every corner alike, because the constant-gm bias gives every corner nearly the same gm. The probe in the same section of the architecture saw that root at 1.3 times its gm at slow_cold. A heavier input load (400 kOhm) widens the margin to 1.54 but leaves a loop gain of 3.12 at fast_hot 0.75 V. More damping (1 pF) removes the fast root at every tail but moves the small-signal root to -137 ppm. The small-signal pulling falls with gm and rises again where the fast root appears.
 
 Steady state
 ~~~~~~~~~~~~
@@ -91,7 +91,7 @@ fast_hot   1.0   0.5 pF  1        -5.15     1.88    47.6    0.142    0.087
 fast_hot   1.0   2.0 pF  1        -15.1     1.88    47.3    0.138    0.061
 =========  ====  ======  =======  ========  ======  ======  =======  ============
 
-At 1.0 pF the pull lies between -8.04 ppm and -9.97 ppm, and hf_amp_v stays below 0.08 mV (the sign-off table in ``doc/results.md``). The pull follows the board by -6.6 ppm to -8.1 ppm a pF, close to the -7.4 ppm a pF that the plan gives for a capacitor across the output load, and the board range of 0.5 pF to 2.0 pF keeps every point within ±20 ppm with 3.6 ppm to spare at slow_cold 0.75 V and 2.0 pF. The supply current meets 1.5 uA at typical and slow_cold, and misses it at fast_hot 1.0 V with 1.88 uA, because the constant-gm bias draws 1.62 uA of core there against 1.24 uA at typical.
+At 1.0 pF the pull lies between -8.04 ppm and -9.97 ppm, and hf_amp_v stays below 0.08 mV (the sign-off table in ``doc/results.md``). The pull follows the board by -6.6 ppm to -8.1 ppm a pF, close to the -7.4 ppm a pF that the architecture gives for a capacitor across the output load, and the board range of 0.5 pF to 2.0 pF keeps every point within ±20 ppm with 3.6 ppm to spare at slow_cold 0.75 V and 2.0 pF. The supply current meets 1.5 uA at typical and slow_cold, and misses it at fast_hot 1.0 V with 1.88 uA, because the constant-gm bias draws 1.62 uA of core there against 1.24 uA at typical.
 
 Pulling against amplitude, from the steady bench on the map's netlists of 13 and 19 tail fingers (``benches/run_deck.sh steady CORNER VDD build/study/netlists/map_t13_rin600k_rout300k_cd0.6p.spice``, and t19):
 
@@ -103,7 +103,7 @@ slow_cold  0.75  0.088 V, -11.9 ppm  0.111 V, -9.95 ppm  0.133 V, -9.33 ppm
 fast_hot   1.0   0.112 V, -9.65 ppm  0.141 V, -8.34 ppm  0.169 V, -7.72 ppm
 =========  ====  ==================  ==================  ==================
 
-The amplitude is that of xin1. The pull moves by about 0.5 ppm (typical) to 1 ppm (slow_cold) for each 10 % of amplitude, less than the 3 ppm of the plan's probe. Each ``meas`` time of ngspice carries seven digits, 1 ns at these times, which limits each reading to about ±0.3 ppm over 102 periods. The 16-finger typical run gave -7.85 ppm over 203 periods before the window was shortened.
+The amplitude is that of xin1. The pull moves by about 0.5 ppm (typical) to 1 ppm (slow_cold) for each 10 % of amplitude, less than the 3 ppm of the probe in the architecture's section "Modes of the loop". Each ``meas`` time of ngspice carries seven digits, 1 ns at these times, which limits each reading to about ±0.3 ppm over 102 periods. The 16-finger typical run gave -7.85 ppm over 203 periods before the window was shortened.
 
 First attempt on pulling. The row is met on the schematic at 1.0 pF with 9.9 ppm to spare, and at both ends of the board range. What limits it is the node resistance against the pin capacitance: the damping capacitors and the board together set a pull of about -6 ppm at 0.5 pF to -16 ppm at 2.0 pF, and a lower resistance at either end would pull less, but costs loop gain, which fast_hot 0.75 V cannot give up at this current (gain_fs 4.00). The extracted netlist will add the substrate capacitance of the feedback lines, about 0.25 pF at each end, roughly 2 ppm to 4 ppm more.
 
@@ -112,7 +112,7 @@ Boost
 
 BOOST still adds the output load of 900 kOhm through MNRD. On this core it slows the crystal mode, from 44 /s to 86 /s in run mode to 31 /s to 60 /s with BOOST high (roots bench at 1.0 pF), and no root other than the crystal ones grows with BOOST high at any corner, supply or board (modes bench). The boost_mode_growth row is therefore met, and boost_growth, judged by its predicted ratio of about 1.45, is not. Opening the input load instead raises the crystal rate ten times but lets a root near 60 kHz to 110 kHz grow, as the map's row "input load open" shows.
 
-The stretch row rc_mode_from_enable reads 1 at typical 1.0 V and 0.5 pF (``make``): the rcmode bench sees the output difference grow after EN rising, although no root of the settled loop grows at that point. The start of the bias was not looked into yet; it belongs to the enable and takeover work.
+The stretch row rc_mode_from_enable reads 1 at typical 1.0 V and 0.5 pF and at slow_cold 1.0 V and 0.5 pF and 1 pF (``make``), although no root of the settled loop grows there. The design review (finding 30) traced it to the kick of the starting bias, which the bench reads as growth.
 
 What this core leaves open: the supply current at fast_hot (the bias), the 100 mV of tail headroom at slow_cold 0.75 V (80 mV today), a boost that speeds the start, the start from rest, and the layout with its extracted substrate capacitance. No mismatch sample of the steady or modes bench was run, and the loop gain over 20 mismatch samples is 4.12 at least (``make``).
 

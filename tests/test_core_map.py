@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "stu
 import core_map  # noqa: E402
 import map_tables  # noqa: E402
 import steady_boards  # noqa: E402
-from sweep import StudyError  # noqa: E402
+from test_study import expect_error  # noqa: E402
 
 CELL = """.subckt xtal32k VDD VSS EN BOOST CLK xin1 xout1 xin2 xout2
 XMPT vtail vbp VDD VDD sg13_lv_pmos w=160u l=4u ng=16 m=1
@@ -19,14 +19,6 @@ XCD1 xin1 xout1 cap_cmim w=19.95u l=19.95u m=1
 XCD2 xin2 xout2 cap_cmim w=19.95u l=19.95u m=1
 .ends
 """
-
-
-def expect_error(function, *arguments):
-    try:
-        function(*arguments)
-    except StudyError:
-        return
-    raise AssertionError(f"{function.__name__} accepted {arguments!r}")
 
 
 def lengths(text, prefix):

@@ -16,7 +16,6 @@ from sweep import FIGURES, OUT, ROOT, StudyError  # noqa: E402
 
 BASE_NETLIST = ROOT / "build/netlist/xtal32k.spice"
 WORKERS = 2
-TIMEOUT_S = 120
 
 POINTS = [(corner, vdd) for corner in ("typical", "slow_cold", "fast_hot") for vdd in (0.75, 1.0)]
 BOARDS = ["0.5p", "1p", "2p"]
@@ -127,19 +126,8 @@ print idd core head gm gds
 
 def run_op(corner, vdd, netlist):
     folder = OUT / "map_op" / f"{netlist.stem}-{corner}-{vdd}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.spice").write_text(op_deck(corner, vdd, netlist))
-    spiceinit = (sweep.MODELS.parent / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"op timed out after {TIMEOUT_S} s") from None
-    text = (folder / "ngspice.log").read_text().lower()
-    if result.returncode != 0 or any(word in text for word in ("error", "singular matrix", "stepping")):
+    code, text = sweep.run_ngspice(folder, op_deck(corner, vdd, netlist))
+    if code != 0 or any(word in text.lower() for word in ("error", "singular matrix", "stepping")):
         raise StudyError(f"op failed, see {folder / 'ngspice.log'}")
     return sweep.read_figures(folder / "ngspice.log", OP_FIGURES)
 

@@ -232,10 +232,10 @@ print idd gm_n gm_p gds_n gds_p ids_n
 """
 
 
-def run_op(corner, vdd, netlist, boost=False):
-    folder = OUT / "op" / f"{netlist.stem}-{corner}-{vdd}{'-boost' if boost else ''}"
+def run_ngspice(folder, deck):
+    """Run deck in folder on one thread, return the exit code and the log of ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.spice").write_text(op_deck(corner, vdd, netlist, boost))
+    (folder / "op.spice").write_text(deck)
     spiceinit = (MODELS.parent / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -244,9 +244,17 @@ def run_op(corner, vdd, netlist, boost=False):
             result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder, env=environment,
                                     stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
-            return {"error": f"op timed out after {TIMEOUT_S} s, see {folder / 'ngspice.log'}"}
-    text = (folder / "ngspice.log").read_text()
-    if result.returncode != 0 or re.search(r"error|singular matrix|stepping failed", text, re.IGNORECASE):
+            raise StudyError(f"op timed out after {TIMEOUT_S} s, see {folder / 'ngspice.log'}") from None
+    return result.returncode, (folder / "ngspice.log").read_text()
+
+
+def run_op(corner, vdd, netlist, boost=False):
+    folder = OUT / "op" / f"{netlist.stem}-{corner}-{vdd}{'-boost' if boost else ''}"
+    try:
+        code, text = run_ngspice(folder, op_deck(corner, vdd, netlist, boost))
+    except StudyError as failure:
+        return {"error": str(failure)}
+    if code != 0 or re.search(r"error|singular matrix|stepping failed", text, re.IGNORECASE):
         return {"error": f"op failed, see {folder / 'ngspice.log'}"}
     try:
         return read_figures(folder / "ngspice.log", OP_FIGURES)
