@@ -253,7 +253,7 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - The root near 280 kHz grows from about 1.27 times the tail current at slow_cold and fast_hot 1.0 V. At ss, -40 C, res_wcs and cap_bcs, 1.0 V and 0.5 pF (slow_cold with the MIM 10 % low) it grows at 2.3e4 /s, and from EN rising with charged crystals CLK runs near 280 kHz for 3 ms while the crystal grows beneath. With BOOST high there is no fast mode. Mismatch alone does not bring it back.
      - medium
      - A 0.7 pF MIM held the crossing at -2.7e5 /s, but moved pulling at slow_cold 0.75 V and 2 pF from -16.4 ppm to -19.3 ppm. Otherwise start always with BOOST high and keep the boost damping.
-     - Not held by a row yet; the crossing is not a locked corner.
+     - The crossing is not a locked corner. Held by ``todo:run:crossings`` and named in the reason of ``xtal32k:spec:rc_modes_decay*``; the bias issue shows the damping margin again with a bias that gives slow_cold only the gm it needs.
    * - 29
      - The tail has 79.7 mV of headroom at slow_cold 0.75 V against its own saturation voltage of 81.8 mV, and 77.2 mV to 82.7 mV over 20 samples. A tail of twice the width gave only 1.83 times the current.
      - medium
