@@ -7,8 +7,8 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := inverter_pair guard_ring
-SCHEMATICS := inverter_pair guard_ring xtal32k tb_loop tb_negres tb_roots tb_steady tb_modes tb_rcmode
+CELLS := inverter_pair guard_ring rhigh_serpentine load_in load_out
+SCHEMATICS := inverter_pair guard_ring rhigh_serpentine load_in load_out xtal32k tb_loop tb_negres tb_roots tb_steady tb_modes tb_rcmode
 CHECK_CELLS := $(CELLS)
 RING_CELLS := inverter_pair
 PYTHON ?= python3
@@ -25,7 +25,7 @@ layouts: $(GDS)
 
 netlists: $(NETLISTS)
 
-build/gds/%.gds: cells/%.tcl lib/xtal_lib.tcl scripts/magic_cell.sh
+build/gds/%.gds: cells/%.tcl lib/xtal_lib.tcl scripts/magic_cell.sh scripts/resistor_layers.py
 	scripts/magic_cell.sh $*
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
@@ -38,9 +38,11 @@ test:
 	$(PYTHON) tests/run.py
 
 # Runs of the study that take too long for CI
-characterise: netlists
+characterise: layouts netlists
 	$(PYTHON) benches/study/rest.py
 	$(PYTHON) benches/study/steady_boards.py
+	signoff extract signoff/xtal32k.toml rhigh_serpentine load_in load_out
+	$(PYTHON) benches/study/extracted_resistors.py
 
 # Table of results from the last sign-off report, kept with its input
 REPORT := build/signoff/xtal32k

@@ -49,8 +49,7 @@ xtal::via1 0.5 $ring_p
 xtal::wire metal2 0.5 $pgate 0.5 $ring_p
 writeall force
 
-file mkdir [file join $root build gds]
-gds write [file join $root build gds guard_ring.gds]
+xtal::write_gds [file join $root build gds guard_ring.gds]
 
 # report Magic's own DRC count
 drc catchup

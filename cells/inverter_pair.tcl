@@ -5,8 +5,7 @@ source [file join $root lib xtal_lib.tcl]
 
 # draw and write
 xtal::inverter_pair inverter_pair wn 1 ln 1 wp 8 lp 1 fingers 2
-file mkdir [file join $root build gds]
-gds write [file join $root build gds inverter_pair.gds]
+xtal::write_gds [file join $root build gds inverter_pair.gds]
 
 # report Magic's own DRC count
 drc catchup

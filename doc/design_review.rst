@@ -61,7 +61,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - The CI budget counted 6 of 16 steady runs and assumed the speed of the extracted netlist. On an RC netlist with many rhigh legs a resistor, CI reaches about 69 minutes on two cores.
      - medium
      - Every run is counted, and the speed of the extracted netlist is measured as soon as the layout exists. Merged rhigh legs are given to sign-off if needed.
-     - CI time of the first whole run on the extracted netlist. Pending: ``todo:cell:xtal32k``.
+     - CI time of the first whole run on the extracted netlist. Pending: ``todo:cell:xtal32k``. With the extracted resistor cells in the core, a modes run takes about ten times as long as on the schematic and a steady run about fifty times (the xtal32k study, section "The resistor cells"), so the merged legs will be needed.
    * - 11
      - The kit's ESD diode cards stall ngspice in a large-swing transient when a pin dips 20 mV to 40 mV below VSS, through their 0.7 us transit time.
      - high
@@ -91,7 +91,7 @@ The architecture of xtal32k was taken apart before any design work, by working c
      - Magic writes rppd and rhigh on the same layers, so a GDS step that adds EXTBlock and nSD cannot tell them apart.
      - low
      - The step takes each resistor's type from the layout script and sizes the layers as the kit's PCell does.
-     - The feedback legs are 1,235 um, 4.0 MΩ each, and ``tests/test_resistors.py`` holds every netlisted resistor within 1 % of its value at res_typ and 27 C. Pending for the layout: ``todo:cell:rhigh_serpentine``.
+     - ``scripts/resistor_layers.py`` takes each resistor cell's type from the list that ``xtal::write_gds`` writes, not from the GDS, and adds EXTBlock to both types and nSD to rhigh. ``tests/test_resistor_cells.py`` builds one GDS with a cell of each type and finds nSD only in the rhigh one, and fails a resistor body in a cell that the list does not name. The cells rhigh_serpentine (rhigh), load_in and load_out (rppd) pass the kit's DRC and LVS in ``signoff run``, which extracts rhigh and rppd devices from them.
 
 Cases found after the review
 ----------------------------
@@ -223,7 +223,7 @@ The architecture was reviewed twice more, after the section on the modes of the 
      - rhigh sized at an effective width of 0.46 um comes out 9.6 % high, because the kit takes 0.04 um off the width twice. One 1,353 um leg is 4.38 MΩ.
      - low
      - Size rhigh at 3.24 kΩ a um of 0.5 um line, and hold each netlisted resistor to its value in a test.
-     - The feedback legs are 1,235 um, 4.0 MΩ each, and ``tests/test_resistors.py`` holds every netlisted resistor within 1 % of its value at res_typ and 27 C. Pending for the layout: ``todo:cell:rhigh_serpentine``.
+     - The feedback legs are 1,235 um, 4.0 MΩ each, and ``tests/test_resistors.py`` holds every netlisted resistor within 1 % of its value at res_typ and 27 C. The cell rhigh_serpentine draws the same 16 MΩ in 76 legs of 64.92 um, and ``tests/test_resistor_cells.py`` holds its extracted resistance within 2 % of the hand figure at 0.42 um of effective width (16.002 MΩ against 16.001 MΩ).
 
 Review of the core with resistive nodes
 ---------------------------------------

@@ -114,7 +114,118 @@ BOOST still adds the output load of 900 kOhm through MNRD. On this core it slows
 
 The stretch row rc_mode_from_enable reads 1 at typical 1.0 V and 0.5 pF and at slow_cold 1.0 V and 0.5 pF and 1 pF (``make``), although no root of the settled loop grows there. The design review (finding 30) traced it to the kick of the starting bias, which the bench reads as growth.
 
-What this core leaves open: the supply current at fast_hot (the bias), the 100 mV of tail headroom at slow_cold 0.75 V (80 mV today), a boost that speeds the start, the start from rest, and the layout with its extracted substrate capacitance. No mismatch sample of the steady or modes bench was run, and the loop gain over 20 mismatch samples is 4.12 at least (``make``).
+What this core leaves open: the supply current at fast_hot (the bias), the 100 mV of tail headroom at slow_cold 0.75 V (80 mV today), a boost that speeds the start, the start from rest, and the layout of the whole oscillator. No mismatch sample of the steady or modes bench was run, and the loop gain over 20 mismatch samples is 4.12 at least (``make``).
+
+The resistor cells
+~~~~~~~~~~~~~~~~~~
+
+The 16 MOhm feedback resistor and the two differential loads are drawn as cells of the library's serpentine procedure, ``xtal::rhigh_serpentine``: legs of 0.5 um line at a space of 0.36 um, joined in series by Metal1 at alternate ends, one dummy leg at each side tied to vss, and a p-tap ring. The core's schematic keeps its resistors in a few long legs, which simulate faster; ``tests/test_resistor_cells.py`` holds each cell's value to its part of the core within 1 %. Each cell is clean in the kit's DRC and matches its schematic in LVS (``signoff run signoff/xtal32k.toml --only drc,lvs,pex``, which gives the areas below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Type
+     - Legs
+     - Area um2
+     - R extracted
+     - R by hand
+     - C extracted
+     - C by hand
+   * - rhigh_serpentine
+     - rhigh
+     - 76 of 64.92 um
+     - 4,655
+     - 16.002 MOhm
+     - 16.001 MOhm
+     - 582.6 fF
+     - 684.8 fF
+   * - load_in
+     - rppd
+     - 18 of 65.37 um
+     - 1,284
+     - 600.29 kOhm
+     - 600.04 kOhm
+     - 153.2 fF
+     - 176.8 fF
+   * - load_out
+     - rppd
+     - 9 of 65.37 um
+     - 756
+     - 300.15 kOhm
+     - 300.02 kOhm
+     - 85.9 fF
+     - 97.2 fF
+
+The extracted resistance is the netlist of ``signoff extract`` in ngspice at res_typ and 27 C, with 0.1 V across the cell. The hand figure is the count of legs times the sheet resistance over the effective width, plus the end resistance rzspec / w at both ends of each leg, from the kit's model cards: 1,360 Ohm a square on 0.42 um and 160 Ohm an end for rhigh (finding 24 of the xtal32k architecture's review), 260 Ohm a square on 0.512 um and 70 Ohm an end for rppd. The two agree within 0.04 %; the rest is the Metal1 between the legs. The extracted capacitance is the sum of every capacitor of the extracted netlist. The hand figure takes Magic's poly values of the kit, 87.433 aF a um2 of area and 44.537 aF a um of edge, on every edge of every leg with the dummies; it is 15 % above Magic's, which shields the facing edges of two legs 0.36 um apart and puts about 172 fF of the rhigh cell's capacitance between the legs instead. The same figures are held by the tests (2 % on the resistance, 25 % on the capacitance).
+
+How the legs are extracted. For LVS the legs are merged in series and compared with the schematic, which draws every leg. In the netlist that sign-off simulates nothing is merged: each leg is its own kit resistor, with ``postsim=1``, joined to the next by its extracted Metal1. Magic puts the capacitance of each resistor body (564.1 fF in the rhigh cell, 148.7 fF and 83.6 fF in the loads) on a node of its own, tied to ground through 1e15 Ohm, so it loads nothing. What loads the line is the kit model's own capacitance, which ``postsim=1`` lowers only a little: both ends of the extracted rhigh cell driven together see 465 fF at 100 Hz, against 470 fF for the schematic's four legs of 1,235 um (an AC run of the kit's model at res_typ, 27 C). The extracted netlist therefore carries about 80 % of Magic's own figure for the line.
+
+What the line capacitance does to the loop, from ``python3 benches/study/extracted_resistors.py`` (modes bench at 1.0 pF of board and steady bench, at every corner and supply). Three netlists of the core: the schematic; "cells", with the feedback resistors and the loads replaced by the extracted cells; and "bodies", the schematic with Magic's body capacitance added on the nodes of the legs, half a leg's share at each end. "Bodies" counts the line about twice (the model's and Magic's), so it bounds the effect from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Crystal root 1/s, schematic / cells / bodies
+     - Crystal root ppm, schematic / cells / bodies
+     - Fastest other root decays 1/s, schematic / bodies
+     - Steady pull ppm, schematic
+     - Steady pull ppm, bodies
+     - Steady amplitude at xin1 V, bodies
+   * - typical
+     - 0.75
+     - 58.3 / 58.4 / 58.8
+     - -41.7 / -41.1 / -42.9
+     - 32,844 / 34,372
+     - -8.36
+     - -9.33
+     - 0.126
+   * - typical
+     - 1.0
+     - 62.7 / 62.8 / 63.3
+     - -40.2 / -39.5 / -41.0
+     - 32,842 / 34,367
+     - -8.04
+     - -9.33
+     - 0.133
+   * - slow_cold
+     - 0.75
+     - 78.1 / 78.2 / 79.3
+     - -57.5 / -56.5 / -60.0
+     - 22,037 / 23,066
+     - -9.97
+     - -11.25
+     - 0.110
+   * - slow_cold
+     - 1.0
+     - 86.3 / 86.4 / 87.7
+     - -53.6 / -52.5 / -55.5
+     - 22,026 / 23,049
+     - -9.33
+     - -10.93
+     - 0.118
+   * - fast_hot
+     - 0.75
+     - 45.0 / 45.1 / 45.2
+     - -27.5 / -27.1 / -28.0
+     - 50,836 / 53,000
+     - -8.68
+     - -9.97
+     - 0.133
+   * - fast_hot
+     - 1.0
+     - 48.3 / 48.4 / 48.6
+     - -26.4 / -25.9 / -26.7
+     - 50,895 / 53,077
+     - -8.36
+     - -9.33
+     - 0.141
+
+The extracted cells leave the loop as it is on the schematic: the crystal root moves by 0.1 /s and 0.4 ppm to 1.1 ppm, the fastest other root by 0.2 %. Even twice the line capacitance moves the steady pull by 1.0 ppm to 1.6 ppm more negative (worst -11.25 ppm at slow_cold 0.75 V, against 20 ppm), raises the crystal growth by 0.4 % to 1.6 % and damps the fastest other root 4 % to 5 % more. The supply current and the fast-mode amplitude do not change. The steady runs of the cells netlist are left out of the table because of their time, below; the pulls quote the 1 ns steps of ``meas``, about 0.3 ppm.
+
+Time. On this machine, with four runs at a time, a steady run took 301 s to 326 s on the schematic and on "bodies", and a modes run 3 s. With the extracted cells a modes run took 31 s to 33 s, and a steady run does not fit the 900 s that ``benches/run_deck.sh`` allows. Its deck at typical 1.0 V, run by hand in ngspice on an otherwise idle machine, went through 0.19 ms of the second 2 ms search run in 120 s, so each of the eight search runs takes about 21 minutes against about 25 s on the schematic, and the whole run about four hours; it was stopped there. The extracted netlist of the whole oscillator would hold 2 times 76 rhigh legs, 27 rppd legs in the loads and the reference and boost legs besides, so finding 10 of the xtal32k architecture's review stands: sign-off on the whole layout needs the series legs merged and given through ``extracted = "path"``, with Magic's capacitance kept on the merged line, as "bodies" does here.
 
 The first schematic
 -------------------

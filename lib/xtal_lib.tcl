@@ -267,3 +267,182 @@ proc xtal::inverter_pair {name args} {
     writeall force
     return $name
 }
+
+# Serpentine resistor array
+#
+# Legs of rhigh or rppd side by side, joined in series by Metal1 at alternate
+# ends, with dummy legs tied to vss at both sides and a p-tap ring around all.
+# As in the kit's device generators, defaults, checks and drawing are kept
+# apart: xtal::serpentine_defaults, xtal::serpentine_check and
+# xtal::serpentine_draw, which xtal::rhigh_serpentine calls in turn.
+
+namespace eval xtal {
+    # Rule values of the kit's deck that sg13g2::ruleset does not hold, in um:
+    # resistor poly width (Rhi.a, Rppd.a), SalBlock length (Rhi.f, Rppd.e),
+    # and SalBlock to end contact, a minimum and a maximum (Rhi.d, Rppd.c)
+    variable res_min_width 0.50
+    variable res_min_length 0.50
+    variable salblock_to_contact 0.20
+    # Poly to the inner edge of the ring, so that the ring's pSD keeps 0.31 um
+    # from the resistor's EXTBlock (EXTB.c) with some margin
+    variable res_ring_gap 0.60
+    # Metal2 pad of a terminal, half its width and half its length, in um,
+    # above the kit's least Metal2 area
+    variable pad_half_width 0.15
+    variable pad_half_length 0.25
+    # Resistor cells drawn in this session, {cell type ...}, for the GDS step
+    variable resistor_cells {}
+}
+
+proc xtal::serpentine_defaults {} {
+    return {type rhigh w 0.5 l 10 legs 2 dummies 1 space 0.36 ends bottom \
+        plus plus minus minus vss vss}
+}
+
+# Return a list of faults of one option set, empty when it can be drawn
+proc xtal::serpentine_check {options} {
+    variable res_min_width
+    variable res_min_length
+    set poly_spacing [dict get $sg13g2::ruleset poly_spacing]
+    set faults {}
+    set known [dict keys [xtal::serpentine_defaults]]
+    dict for {key value} $options {
+        if {$key ni $known} { lappend faults "unknown option '$key'" }
+    }
+    dict with options {}
+    if {$type ni {rhigh rppd}} { lappend faults "type must be rhigh or rppd, not '$type'" }
+    foreach {key least} [list w $res_min_width l $res_min_length space $poly_spacing] {
+        set value [dict get $options $key]
+        if {![string is double -strict $value] || $value < $least} {
+            lappend faults "$key is '$value', below the least $least um"
+        }
+    }
+    foreach {key least} {legs 1 dummies 0} {
+        set value [dict get $options $key]
+        if {![string is integer -strict $value] || $value < $least} {
+            lappend faults "$key is '$value', not a whole number of at least $least"
+        }
+    }
+    if {$ends ni {bottom top opposite}} {
+        lappend faults "ends must be bottom, top or opposite, not '$ends'"
+    } elseif {[string is integer -strict $legs]} {
+        # plus is at the bottom of the first leg (the top for ends top), and
+        # minus at the free end of the last, so the count of legs sets where
+        # minus comes out
+        if {$ends eq "opposite" && $legs % 2 == 0} {
+            lappend faults "ends opposite needs an odd number of legs, not $legs"
+        } elseif {$ends ne "opposite" && $legs % 2 == 1} {
+            lappend faults "ends $ends needs an even number of legs, not $legs"
+        }
+    }
+    return $faults
+}
+
+# Draw the array into the current cell; the first leg's body starts at
+# x = 0, y = 0. Returns the outline of the ring, {llx lly urx ury}.
+proc xtal::serpentine_draw {options} {
+    variable salblock_to_contact
+    variable res_ring_gap
+    variable pad_half_width
+    variable pad_half_length
+    dict with options {}
+    set contact [dict get $sg13g2::ruleset contact_size]
+    set poly_surround [dict get $sg13g2::ruleset poly_surround]
+    set metal_surround [dict get $sg13g2::ruleset metal_surround]
+    set body [expr {$type eq "rhigh" ? "xres" : "pres"}]
+
+    # end contact centre, and end of the poly, beyond each end of the body
+    set contact_y [+ $salblock_to_contact [/ $contact 2.0]]
+    set end [+ $salblock_to_contact $contact $poly_surround]
+    set pitch [+ $w $space]
+    set count [+ $legs [* 2 $dummies]]
+    set bottom_y [- $contact_y]
+    set top_y [+ $l $contact_y]
+    set half_contact [/ [- $w [* 2 $poly_surround]] 2.0]
+    set half_metal [+ $half_contact $metal_surround]
+    set half_cut [/ $contact 2.0]
+
+    # legs: body, poly ends, contacts and Metal1 over each contact
+    for {set k 0} {$k < $count} {incr k} {
+        set x [* $k $pitch]
+        set xr [+ $x $w]
+        set xc [+ $x [/ $w 2.0]]
+        xtal::paint_um $body $x 0 $xr $l
+        xtal::paint_um poly $x [- $end] $xr 0
+        xtal::paint_um poly $x $l $xr [+ $l $end]
+        foreach y [list $bottom_y $top_y] {
+            xtal::paint_um pc [- $xc $half_contact] [- $y $half_cut] [+ $xc $half_contact] [+ $y $half_cut]
+            xtal::paint_um metal1 [- $xc $half_metal] [- $y $half_cut] [+ $xc $half_metal] [+ $y $half_cut]
+        }
+    }
+
+    # series joints: leg j to leg j + 1 at the top for even j (the bottom
+    # for ends top), so that plus is at the first leg's start
+    set first_top [expr {$ends eq "top"}]
+    for {set j 0} {$j < $legs - 1} {incr j} {
+        set k [+ $dummies $j]
+        set at_top [expr {($j % 2 == 0) != $first_top}]
+        set y [expr {$at_top ? $top_y : $bottom_y}]
+        set x1 [+ [* $k $pitch] [/ $w 2.0]]
+        xtal::paint_um metal1 $x1 [- $y $half_cut] [+ $x1 $pitch] [+ $y $half_cut]
+    }
+
+    # ring around the array, its inner box at res_ring_gap from the poly
+    set llx [- $res_ring_gap]
+    set lly [- 0 $end $res_ring_gap]
+    set urx [+ [* [- $count 1] $pitch] $w $res_ring_gap]
+    set ury [+ $l $end $res_ring_gap]
+    set ring [xtal::guard_ring p $llx $lly $urx $ury $vss]
+
+    # dummies: both ends on Metal1 to the ring at their side
+    if {$dummies > 0} {
+        set left_end [+ [* [- $dummies 1] $pitch] [/ $w 2.0]]
+        set right_start [+ [* [+ $dummies $legs] $pitch] [/ $w 2.0]]
+        foreach y [list $bottom_y $top_y] {
+            xtal::paint_um metal1 $llx [- $y $half_cut] $left_end [+ $y $half_cut]
+            xtal::paint_um metal1 $right_start [- $y $half_cut] $urx [+ $y $half_cut]
+        }
+    }
+
+    # terminals on Metal2 over a via at the free end of the first and last leg
+    set plus_x [+ [* $dummies $pitch] [/ $w 2.0]]
+    set minus_x [+ [* [+ $dummies $legs -1] $pitch] [/ $w 2.0]]
+    set plus_y [expr {$first_top ? $top_y : $bottom_y}]
+    set minus_y [expr {($ends eq "bottom") ? $bottom_y : $top_y}]
+    foreach {net x y} [list $plus $plus_x $plus_y $minus $minus_x $minus_y] {
+        xtal::via1 $x $y
+        xtal::paint_um metal2 [- $x $pad_half_width] [- $y $pad_half_length] \
+            [+ $x $pad_half_width] [+ $y $pad_half_length]
+        xtal::label_um $net metal2 $x $y 1
+    }
+    return $ring
+}
+
+# New cell holding one serpentine array; returns the cell name
+proc xtal::rhigh_serpentine {name args} {
+    variable resistor_cells
+    if {[llength $args] % 2} { error "xtal: options of rhigh_serpentine come in pairs" }
+    set options [dict merge [xtal::serpentine_defaults] $args]
+    set faults [xtal::serpentine_check $options]
+    if {[llength $faults]} { error "xtal: rhigh_serpentine $name: [join $faults {; }]" }
+    xtal::new_cell $name
+    xtal::serpentine_draw $options
+    dict set resistor_cells $name [dict get $options type]
+    select top cell
+    writeall force
+    return $name
+}
+
+# Write the GDS of the current top cell and, beside it, the type of the
+# resistors of each cell (PATH.resistors), which the GDS step reads
+proc xtal::write_gds {path} {
+    variable resistor_cells
+    file mkdir [file dirname $path]
+    gds write $path
+    set out [open [file rootname $path].resistors w]
+    puts $out "# cell and resistor type, written by xtal::write_gds"
+    dict for {cell type} $resistor_cells {
+        puts $out "$cell $type"
+    }
+    close $out
+}

@@ -44,7 +44,7 @@ The sign-off writes its report to `build/signoff/xtal32k/`.
 
 `make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
 
-Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py` and the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`).
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, and the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`).
 
 ## Corners
 
@@ -83,6 +83,25 @@ Each procedure of the namespace `xtal` draws into the current Magic cell.
 | `xtal::guard_ring kind llx lly urx ury ?net? ?width?` | a closed p-tap (`p`) or n-tap (`n`) ring around an inner box in um, with contacts and Metal1 all round. An n-tap ring carries its own n-well over the whole inner box. The net label is placed on the lower side. |
 | `xtal::tie kind x y ?net?` | a single contacted tap |
 | `xtal::inverter_pair name ?option value ...?` | a new cell with a long-channel nFET in a p-tap ring and a pFET in an n-tap ring, sharing their gate. Options are `wn ln wp lp` in um and `fingers`. Each finger is its own nf = 1 device. Ports `in` and `out` are on Metal3, `vdd` and `vss` on the rings. |
+| `xtal::rhigh_serpentine name ?option value ...?` | a new cell with a serpentine array of rhigh or rppd legs, joined in series by Metal1 at alternate ends, with dummy legs tied to `vss` at both sides and a p-tap ring around all. The ports `plus` and `minus` are on Metal2 over the free ends of the first and last leg, `vss` on the ring. Defaults, checks and drawing are apart, as in the kit's generators: `xtal::serpentine_defaults`, `xtal::serpentine_check` (a list of faults, empty when the options can be drawn) and `xtal::serpentine_draw`. |
+| `xtal::write_gds path` | writes the GDS of the current top cell and, beside it as `CELL.resistors`, the resistor type of every serpentine cell drawn in the session |
+
+The options of `xtal::rhigh_serpentine`, with their defaults:
+
+| Option | Default | Meaning | Example |
+| --- | --- | --- | --- |
+| `type` | `rhigh` | `rhigh` or `rppd` | `type rppd` draws the loads |
+| `w` | 0.5 | leg width in um, at least 0.5 (Rhi.a, Rppd.a) | `w 1.0` halves the resistance of each leg |
+| `l` | 10 | length of each leg's body in um, at least 0.5 | `l 64.92` |
+| `legs` | 2 | legs in series | `legs 76` |
+| `dummies` | 1 | dummy legs at each side, tied to `vss` | `dummies 2` |
+| `space` | 0.36 | space between neighbouring legs in um, at least the kit's poly space of 0.18 um | `space 0.5` |
+| `ends` | `bottom` | where `plus` and `minus` come out: `bottom` or `top` (both at one side, an even number of legs) or `opposite` (`plus` at the bottom, `minus` at the top, an odd number) | `ends opposite legs 9` |
+| `plus`, `minus`, `vss` | `plus`, `minus`, `vss` | port names | `plus xout1 minus xin1` |
+
+For example, `xtal::rhigh_serpentine rf type rhigh l 64.92 legs 76 ends bottom dummies 1` draws the 16 MΩ feedback resistor of one core inverter.
+
+Magic writes rhigh and rppd on the same GDS layers and leaves out EXTBlock (111/0) and, on rhigh, nSD (7/0), which the kit's deck needs. So `scripts/magic_cell.sh` runs `scripts/resistor_layers.py` on every GDS that it builds: it takes each resistor cell's type from the `CELL.resistors` list, not from the GDS, and adds EXTBlock 0.2 um beyond the resistor poly in both types and nSD equal to the resistor's pSD in rhigh, as the kit's PCell draws them. A resistor body in a cell that the list does not name stops the build. Magic's own DRC count is judged after that step; a cell with a count stays in `build/gds` for the kit's deck, but the build stops.
 
 The cell scripts in `cells/` call the library and write `build/gds/CELL.gds`. Devices come from Magic's sg13g2 generators with fixed random seeds, so a rebuild gives the same cell names.
 
@@ -90,6 +109,11 @@ The cell scripts in `cells/` call the library and write `build/gds/CELL.gds`. De
 | --- | --- |
 | inverter_pair | nFET 1/1 um and pFET 8/1 um, each in two fingers, the sizes of the oscillator core |
 | guard_ring | a MOS decoupling pair (2/2 um each), each device in its own ring |
+| rhigh_serpentine | the 16 MΩ feedback resistor of one core inverter: 76 rhigh legs of 0.5 by 64.92 um, one dummy at each side |
+| load_in | the 600 kΩ load between xin1 and xin2: 18 rppd legs of 0.5 by 65.37 um |
+| load_out | the 300 kΩ load between xout1 and xout2: 9 rppd legs of 0.5 by 65.37 um, `minus` at the top |
+
+The schematics of the three resistor cells are written by `xschem/resistor_cells_sch.py` from its table, with the legs drawn as the layout runs them. `tests/test_resistor_cells.py` extracts each cell with `signoff extract` and holds its resistance at res_typ and 27 C within 2 % of a hand figure from the kit's sheet resistance, effective width and end resistance, and its capacitance within 25 % of a hand figure from Magic's area and fringe values for poly.
 
 ## Oscillator schematic
 
