@@ -43,6 +43,7 @@ characterise: layouts netlists
 	$(PYTHON) benches/study/steady_boards.py
 	signoff extract signoff/xtal32k.toml rhigh_serpentine load_in load_out
 	$(PYTHON) benches/study/extracted_resistors.py
+	$(PYTHON) benches/study/startup_ramp.py
 
 # Table of results from the last sign-off report, kept with its input
 REPORT := build/signoff/xtal32k

@@ -243,7 +243,7 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - The steady supply current at fast_hot 1.0 V is 1.88 uA (1.94 uA in mismatch sample 9). The core tail alone draws 1.63 uA there, against 1.24 uA at typical. At 0.8 times the tail the current is still 1.59 uA while the loop gain at fast_hot 0.75 V falls to 3.08.
      - high
      - A tail of about 1.2 uA at fast_hot, and under 0.25 uA for everything else, for example a reference at a quarter of its current with a larger mirror ratio.
-     - Pending ``xtal32k:spec:supply_current*``, the bias issue.
+     - Mended on the schematic by the first attempt of the bias (the xtal32k study, section "The bias"): 1.475 uA at fast_hot 1.0 V in the steady bench, with 2 % to spare, and a loop gain of 3.10 at fast_hot 0.75 V.
    * - 27
      - BOOST adds no current and lowers the loop gain (4.00 to 3.09 at fast_hot 0.75 V), so the predicted ratio of time constants is 1.43 to 1.47 at the six points, against 0.5.
      - high
@@ -253,12 +253,12 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - The root near 280 kHz grows from about 1.27 times the tail current at slow_cold and fast_hot 1.0 V. At ss, -40 C, res_wcs and cap_bcs, 1.0 V and 0.5 pF (slow_cold with the MIM 10 % low) it grows at 2.3e4 /s, and from EN rising with charged crystals CLK runs near 280 kHz for 3 ms while the crystal grows beneath. With BOOST high there is no fast mode. Mismatch alone does not bring it back.
      - medium
      - A 0.7 pF MIM held the crossing at -2.7e5 /s, but moved pulling at slow_cold 0.75 V and 2 pF from -16.4 ppm to -19.3 ppm. Otherwise start always with BOOST high and keep the boost damping.
-     - The crossing is not a locked corner. Held by ``todo:run:crossings`` and named in the reason of ``xtal32k:spec:rc_modes_decay*``; the bias issue shows the damping margin again with a bias that gives slow_cold only the gm it needs.
+     - The crossing is not a locked corner. With the bias of the xtal32k study, section "The bias", its fastest other root decays at 2.35e4 /s (the modes deck run by hand with cap_bcs), and the damping margin is 1.59 to 1.78 times the drawn gm. The crossing run itself stays open in ``todo:run:crossings``.
    * - 29
      - The tail has 79.7 mV of headroom at slow_cold 0.75 V against its own saturation voltage of 81.8 mV, and 77.2 mV to 82.7 mV over 20 samples. A tail of twice the width gave only 1.83 times the current.
      - medium
      - A lower source-gate voltage of the core pFET, for example a wider pFET, checked again for loop gain at fast_hot.
-     - The bias issue (100 mV at the boosted current).
+     - Mended at the run current: 104 mV at slow_cold 0.75 V with 80/1 um core pFETs (the xtal32k study, section "The bias"). The 100 mV at the boosted current belongs to the boost.
    * - 30
      - The rcmode bench cannot run at slow_cold 0.75 V, where the EN-low operating point needs gmin stepping, and it reports rc_grows = 1 for the kick of the bias starting (vbp dips 56 mV, the output difference reaches 1.18 V and decays at about 3e5 /s).
      - low

@@ -3,6 +3,188 @@ xtal32k study: bias, size and pulling
 
 xtal32k closes one loop through two crystals and two self-biased inverters, and the crystal mode it should run in is the antiphase mode at the series resonance fs. This study varies the bias and the size of the two core inverters and reads the small-signal benches loop, negres and roots at every corner, at 0.75 V and 1.0 V, and at 0.9 V for the typical corner. Every figure below is small signal, apart from the transients from rest and the steady state at the end. No growth or takeover transient exists yet, so the row boost_growth is not judged here, only screened.
 
+The bias
+--------
+
+The core's bias is a constant-gm reference whose resistor RREF is rppd, mirrored into the shared tail of the two core inverters. Its current rises with absolute temperature, so fast_hot gets more current than it needs while typical and slow_cold keep a large margin of loop gain. The first drawn core drew 1.88 uA at fast_hot 1.0 V. This section describes the first attempt at a bias that holds supply_current, the loop gain and 100 mV of tail headroom at once. All figures are on the schematic. The section "The core with resistive nodes" below was written with the former bias, and its figures were made on it.
+
+Drawn changes, each against the former value:
+
+==================  =====================================  ===========================  =============================================================
+Part                Now                                    Before                       Reason
+==================  =====================================  ===========================  =============================================================
+reference           MNR1 0.5/8 um, MPR2 1/4 um             MNR1 1/4 um, MPR2 4/4 um     the second branch carries a quarter of the first, with the product of the two ratios still 8, which cuts the reference's current by about 40 %
+tail                MPT 150/4 um, 37.5 times MPR1          160/4 um, 40 times           the current that a loop gain of about 3.1 needs at fast_hot 0.75 V
+core pFET           MP1, MP2 80/1 um in 8 fingers          40/1 um                      25 mV more tail headroom at slow_cold 0.75 V
+start-up stack      MST1A to MST1C 0.15/100 um each        0.15/40 um                   13 nA instead of 31 nA of standing current at fast_hot 1.0 V
+clock buffer        MPK1, MNK1 0.15/16 um; MPK2 0.3/1 um,  0.15/4 um; 0.6/0.13 um and   the crowbar current while the slow comparator output crosses the first stage, about 50 nA at fast_hot 1.0 V
+                    MNK2 0.15/1 um                         0.3/0.13 um
+==================  =====================================  ===========================  =============================================================
+
+The operating-point guess of the schematic also holds the clock path (cmp_out at 0.15 V, clk_b at the supply), because with the long first stage Newton otherwise needs gmin stepping at typical and slow_cold.
+
+Current budget
+~~~~~~~~~~~~~~
+
+Branch currents at the operating point with the stated crystals and pin loads, from ``python3 benches/study/bias.py --variants drawn``, and the steady average of the whole cell from the steady bench (``make``). The reference is both of its branches, the core is the tail MPT, and the rest is the start-up stack, the clock buffer and leakage.
+
+===========  =====  ==============  =========  ===============  ========  ========  ===============  ==================
+Corner       VDD    Reference nA    Core nA    Comparator nA    Start-up  Rest nA   Total op nA      Steady total uA
+                                                                nA
+===========  =====  ==============  =========  ===============  ========  ========  ===============  ==================
+typical      0.75   35.8            985.8      27.7             4.6       2.2       1,056            1.058
+typical      1.0    37.9            1,046.7    29.4             11.6      2.7       1,128            1.134
+slow_cold    0.75   28.7            788.3      21.9             3.6       1.1       844              0.850
+slow_cold    1.0    30.5            849.0      23.7             11.6      1.3       916              0.919
+fast_hot     0.75   46.4            1,252.5    35.5             6.0       4.5       1,345            1.355
+fast_hot     1.0    49.0            1,329.3    37.7             12.8      5.7       1,435            1.475
+===========  =====  ==============  =========  ===============  ========  ========  ===============  ==================
+
+A hand estimate at typical 1.0 V: the reference current is n UT ln(8) / RREF, which with n = 1.5, UT = 25.85 mV and RREF = 2.85 MOhm gives 28.3 nA in the first branch (the operating point has 29.3 nA). The cell then draws 28.3 nA times 1 + 1/4 + 37.5 + 1 for the two branches, the tail and the comparator, which is 1,125 nA, and 12 nA more for the start-up stack, 1,137 nA against the 1,128 nA of the operating point. The slope factor n is the assumption of this estimate. The steady average exceeds the operating point by 6 nA at typical 1.0 V and by 40 nA at fast_hot 1.0 V, which is what is left of the buffer's crowbar current.
+
+Loop gain, headroom and margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+===========  =====  ============  ============  ==============  ==========
+Corner       VDD    Loop gain     Tail          Headroom        Fast root
+                    (loop bench)  headroom mV   over vdss mV    first grows
+                                                                at gm of
+===========  =====  ============  ============  ==============  ==========
+typical      0.75   3.59          295           191             1.78 times
+typical      1.0    3.90          541           436             1.59 times
+slow_cold    0.75   4.18          104           23              above 1.59
+slow_cold    1.0    4.57          350           269             1.60 times
+fast_hot     0.75   3.10          478           353             1.77 times
+fast_hot     1.0    3.36          723           598             1.60 times
+===========  =====  ============  ============  ==============  ==========
+
+The loop gain and headroom are from ``benches/study/bias.py``; sign-off gives the same loop gain (``make``: 3.10 at fast_hot 0.75 V to 4.57 at slow_cold 1.0 V, and 3.37 at least over the 20 mismatch samples at typical). The last column is the damping margin with this bias: the tail was widened in 10 um fingers from the drawn 150 um (``python3 benches/study/core_map.py --factor 0 --tail 15 17 19 21 23 25 28 32 --name margin_bias``), and the column gives the core gm, read at the operating point, at which a root other than the crystal ones first grows on any board, over the drawn gm. It was 1.28 to 1.55 times with the former bias. At slow_cold 0.75 V no root grew up to 25 fingers (1.59 times the gm), and the operating point of 28 and 32 fingers needed gmin stepping there. The crossing of design review finding 28 (ss, -40 C, res_wcs and cap_bcs at 1.0 V and 0.5 pF), run by hand as the modes deck of ``benches/run_deck.sh`` with cap_bcs, now has its fastest other root decaying at 2.35e4 /s, where it grew at 2.3e4 /s before.
+
+The narrow part of this design is fast_hot. The loop gain at fast_hot 0.75 V needs about 1.25 uA of core, and at 1.0 V the same mirror gives 6 % more, because the reference's current rises with the supply (35.3 nA to 37.3 nA in its first branch at fast_hot). The row therefore holds with 2 % to spare (1.475 uA) and the loop gain with 3 % (3.10). A reference with less supply dependence, or a core with more gain for its current at 85 C, is the way to a second attempt. The stretch row supply_current_low (0.3 uA at 0.75 V) is missed by far: 0.850 uA to 1.355 uA (``make``).
+
+Steady state at the ends of the board
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Board
+     - mode_ok
+     - Supply uA
+     - Pull ppm
+     - Duty %
+     - Amplitude at xin1 V
+   * - typical
+     - 0.75
+     - 0.5 pF
+     - 1
+     - 1.058
+     - -6.756
+     - 49.58
+     - 0.1055
+   * - typical
+     - 0.75
+     - 2 pF
+     - 1
+     - 1.057
+     - -16.72
+     - 49.55
+     - 0.1028
+   * - typical
+     - 1.00
+     - 0.5 pF
+     - 1
+     - 1.134
+     - -6.114
+     - 48.36
+     - 0.1126
+   * - typical
+     - 1.00
+     - 2 pF
+     - 1
+     - 1.134
+     - -16.39
+     - 48.29
+     - 0.1096
+   * - slow_cold
+     - 0.75
+     - 0.5 pF
+     - 1
+     - 0.8496
+     - -9.005
+     - 50.51
+     - 0.09233
+   * - slow_cold
+     - 0.75
+     - 2 pF
+     - 1
+     - 0.8495
+     - -19.61
+     - 50.49
+     - 0.09117
+   * - slow_cold
+     - 1.00
+     - 0.5 pF
+     - 1
+     - 0.9185
+     - -8.041
+     - 49.28
+     - 0.09939
+   * - slow_cold
+     - 1.00
+     - 2 pF
+     - 1
+     - 0.9185
+     - -18.32
+     - 49.24
+     - 0.09815
+   * - fast_hot
+     - 0.75
+     - 0.5 pF
+     - 1
+     - 1.355
+     - -7.399
+     - 46.4
+     - 0.1052
+   * - fast_hot
+     - 0.75
+     - 2 pF
+     - 1
+     - 1.355
+     - -16.72
+     - 46.36
+     - 0.1016
+   * - fast_hot
+     - 1.00
+     - 0.5 pF
+     - 1
+     - 1.475
+     - -6.756
+     - 44.83
+     - 0.1127
+   * - fast_hot
+     - 1.00
+     - 2 pF
+     - 1
+     - 1.476
+     - -16.39
+     - 44.77
+     - 0.109
+
+A core with less current has less amplitude (0.09 V to 0.11 V at xin1 instead of 0.11 V to 0.14 V), and the wider core pFETs add gate capacitance on the inputs, so the pull has grown. At slow_cold 0.75 V and 2.0 pF it is -19.61 ppm, within 0.4 ppm of the row, against -16.4 ppm before (``make characterise``, ``benches/study/steady_boards.py``). The row itself is judged at 1.0 pF, where the worst is -12.86 ppm, but this margin at the end of the board range is the weakest figure of the design now. A variant with the former 40/1 um pFET, which would tell the two causes apart, could not be run, because its operating point needs gmin stepping at slow_cold 0.75 V.
+
+Start-up of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/study/startup_ramp.py`` ramps VDD from 0 V in 10 us and in 200 us with EN tied to VDD, and judges that the reference has started when vbn is above 50 mV 300 us after the ramp and the supply current is within 10 % of the operating point. It started at every corner and supply, with both ramps; vbn reached 90 % of its final value for the last time between 0.6 us and 24 us after the start of a 10 us ramp, and between 80 us and 140 us of a 200 us ramp. The tests plant a reference held off (MPOFF on VSS), which the script reports as not started. They also found that without the start-up device MST3 the reference still starts from a 10 us ramp at typical 1.0 V, so a ramp alone does not show the start-up at work; that case is a listed miss, and EN rising on a steady supply belongs to the enable bench.
+
+The nfet_widened fault
+~~~~~~~~~~~~~~~~~~~~~~
+
+With MN1 at 50/1 um instead of 5/1 um, the operating-point current at fast_hot 1.0 V is 1,436 nA against 1,435 nA (``benches/study/bias.py --variants nfet_widened``), because the tail sets the core current, so the fault does not break the current row on this bias, as the xtal32k architecture's section "Sign-off" foresees for a tail-fed core. The same fault drops the loop gain to 1.22 at fast_hot 1.0 V and 1.15 at 0.75 V, so loop_gain would catch it. The [[fault]] entry comes with the layout.
+
 The core with resistive nodes
 -----------------------------
 

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=MP1
 l=1u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_pmos
@@ -52,7 +52,7 @@ C {lab_pin.sym} 500 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP2
 l=1u
-w=40u
+w=80u
 ng=8
 m=1
 model=sg13_lv_pmos
@@ -64,7 +64,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=xout2}
 C {lab_pin.sym} 740 0 0 1 {name=l16 sig_type=std_logic lab=vtail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPT
 l=4u
-w=160u
+w=150u
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -135,8 +135,8 @@ C {lab_pin.sym} 260 170 0 1 {name=l38 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 260 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=MNR1
-l=4u
-w=1u
+l=8u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -172,7 +172,7 @@ C {lab_pin.sym} 980 230 0 1 {name=l51 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 200 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPR2
 l=4u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1700 170 0 1 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 200 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MST1A
-l=40u
+l=100u
 w=0.15u
 ng=1
 m=1
@@ -219,7 +219,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l67 sig_type=std_logic lab=start_a}
 C {lab_pin.sym} 20 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 400 0 0 {name=MST1B
-l=40u
+l=100u
 w=0.15u
 ng=1
 m=1
@@ -231,7 +231,7 @@ C {lab_pin.sym} 260 370 0 1 {name=l70 sig_type=std_logic lab=start_a}
 C {lab_pin.sym} 260 430 0 1 {name=l71 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} 260 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 400 0 0 {name=MST1C
-l=40u
+l=100u
 w=0.15u
 ng=1
 m=1
@@ -351,7 +351,7 @@ C {lab_pin.sym} 740 570 0 1 {name=l110 sig_type=std_logic lab=cmp_out}
 C {lab_pin.sym} 740 630 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 600 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MPK1
-l=4u
+l=16u
 w=0.15u
 ng=1
 m=1
@@ -363,7 +363,7 @@ C {lab_pin.sym} 980 570 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 630 0 1 {name=l115 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 980 600 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNK1
-l=4u
+l=16u
 w=0.15u
 ng=1
 m=1
@@ -375,8 +375,8 @@ C {lab_pin.sym} 1220 570 0 1 {name=l118 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1220 630 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=MPK2
-l=0.13u
-w=0.6u
+l=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -387,8 +387,8 @@ C {lab_pin.sym} 1460 570 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 630 0 1 {name=l123 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1460 600 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 600 0 0 {name=MNK2
-l=0.13u
-w=0.3u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -847,5 +847,5 @@ C {lab_pin.sym} 240 1970 0 1 {name=l209 sig_type=std_logic lab=xin2}
 C {lab_pin.sym} 240 2030 0 1 {name=l210 sig_type=std_logic lab=xout2}
 C {devices/code_shown.sym} 0 2000 0 0 {name=operating_point only_toplevel=false value="
 * bias state at start, from the supply
-.nodeset v(vbp)=\{vdd-0.38\} v(vbn)=\{0.25\} v(vtail)=\{vdd-0.25\} v(start_a)=\{vdd-0.06\} v(start_b)=\{vdd-0.14\}
+.nodeset v(vbp)=\{vdd-0.38\} v(vbn)=\{0.25\} v(vtail)=\{vdd-0.25\} v(start_a)=\{vdd-0.06\} v(start_b)=\{vdd-0.14\} v(cmp_out)=\{0.15\} v(clk_b)=\{vdd\}
 "}

@@ -13,12 +13,12 @@ PORTS = [
 MOS = [
     # core inverters, pFET sources on the shared tail node
     ("MN1", "n", "xout1", "xin1", "VSS", "VSS", 5, 1),
-    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 40, 1),
+    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 80, 1),
     ("MN2", "n", "xout2", "xin2", "VSS", "VSS", 5, 1),
-    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 40, 1),
+    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 80, 1),
 
-    # run tail current
-    ("MPT", "p", "vtail", "vbp", "VDD", "VDD", 160, 4),
+    # run tail current, 37.5 times the reference pFET
+    ("MPT", "p", "vtail", "vbp", "VDD", "VDD", 150, 4),
 
     # boost load switch
     ("MNRD", "n", "rdb_1", "BOOST", "rdb_2", "VSS", 8, 0.13),
@@ -31,18 +31,20 @@ MOS = [
     ("MPE", "p", "en_b", "EN", "VDD", "VDD", 0.3, 0.5),
     ("MNE", "n", "en_b", "EN", "VSS", "VSS", 0.15, 0.5),
 
-    # constant-gm reference
-    ("MNR1", "n", "vbn", "vbn", "VSS", "VSS", 1, 4),
+    # constant-gm reference; the second branch carries a quarter of the
+    # first (MPR2 against MPR1), and MNR2 is 32 times MNR1, so that the
+    # product of the two ratios is 8
+    ("MNR1", "n", "vbn", "vbn", "VSS", "VSS", 0.5, 8),
     ("MNR2", "n", "vbp", "vbn", "ref_res", "VSS", 8, 4),
     ("MPR1", "p", "vbp", "vbp", "VDD", "VDD", 4, 4),
-    ("MPR2", "p", "vbn", "vbp", "VDD", "VDD", 4, 4),
+    ("MPR2", "p", "vbn", "vbp", "VDD", "VDD", 1, 4),
     ("MPOFF", "p", "vbp", "EN", "VDD", "VDD", 0.3, 0.5),
     ("MNOFF", "n", "vbn", "en_b", "VSS", "VSS", 0.3, 0.5),
 
-    # reference start-up, a weak stacked pull-up
-    ("MST1A", "p", "start_a", "en_b", "VDD", "VDD", 0.15, 40),
-    ("MST1B", "p", "start_b", "en_b", "start_a", "VDD", 0.15, 40),
-    ("MST1C", "p", "start", "en_b", "start_b", "VDD", 0.15, 40),
+    # reference start-up, a weak stacked pull-up, about 13 nA at fast_hot 1.0 V
+    ("MST1A", "p", "start_a", "en_b", "VDD", "VDD", 0.15, 100),
+    ("MST1B", "p", "start_b", "en_b", "start_a", "VDD", 0.15, 100),
+    ("MST1C", "p", "start", "en_b", "start_b", "VDD", 0.15, 100),
     ("MST2", "n", "start", "vbn", "VSS", "VSS", 4, 1),
     ("MST3", "n", "vbp", "start", "VSS", "VSS", 0.15, 4),
     ("MSTOFF", "n", "start", "en_b", "VSS", "VSS", 0.3, 0.5),
@@ -55,11 +57,12 @@ MOS = [
     ("MNCB", "n", "cmp_out", "cmp_a", "VSS", "VSS", 1, 2),
     ("MNCOFF", "n", "cmp_out", "en_b", "VSS", "VSS", 0.3, 0.5),
 
-    # clock output buffer
-    ("MPK1", "p", "clk_b", "cmp_out", "VDD", "VDD", 0.15, 4),
-    ("MNK1", "n", "clk_b", "cmp_out", "VSS", "VSS", 0.15, 4),
-    ("MPK2", "p", "CLK", "clk_b", "VDD", "VDD", 0.6, 0.13),
-    ("MNK2", "n", "CLK", "clk_b", "VSS", "VSS", 0.3, 0.13),
+    # clock output buffer, both stages long against their crowbar current
+    # while the slow comparator output crosses the first one
+    ("MPK1", "p", "clk_b", "cmp_out", "VDD", "VDD", 0.15, 16),
+    ("MNK1", "n", "clk_b", "cmp_out", "VSS", "VSS", 0.15, 16),
+    ("MPK2", "p", "CLK", "clk_b", "VDD", "VDD", 0.3, 1),
+    ("MNK2", "n", "CLK", "clk_b", "VSS", "VSS", 0.15, 1),
 ]
 
 # Wide devices are drawn in fingers, because the kit's model of one finger
@@ -115,8 +118,11 @@ CAPS = [
 # Start the operating point near the running state of the reference and the
 # core, in volts. From 0 V Newton fails on the start-up stack, whose
 # inner nodes sit between two devices that are off, and ngspice then falls
-# back to gmin stepping.
-NODESET = [("vbp", "vdd-0.38"), ("vbn", "0.25"), ("vtail", "vdd-0.25"), ("start_a", "vdd-0.06"), ("start_b", "vdd-0.14")]
+# back to gmin stepping. The clock path is guessed as it stands with the
+# comparator balanced, its output low and the first buffer stage high; with
+# the long first stage Newton needs that guess at typical and slow_cold.
+NODESET = [("vbp", "vdd-0.38"), ("vbn", "0.25"), ("vtail", "vdd-0.25"), ("start_a", "vdd-0.06"), ("start_b", "vdd-0.14"),
+           ("cmp_out", "0.15"), ("clk_b", "vdd")]
 
 
 def um(value):

@@ -44,7 +44,7 @@ The sign-off writes its report to `build/signoff/xtal32k/`.
 
 `make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
 
-Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, and the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`).
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`, and the start-up of the reference from a supply ramp in `benches/study/startup_ramp.py`). `benches/study/bias.py` prints the current of each branch, the tail headroom and the loop gain of the schematic and of variants at every corner.
 
 ## Corners
 
@@ -129,7 +129,7 @@ The schematic `xschem/xtal32k.sch` is written by `xschem/xtal32k_sch.py` from it
 | xin1, xout1 | analog | input and output of inverter 1 |
 | xin2, xout2 | analog | input and output of inverter 2 |
 
-Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. A 4 MΩ rhigh resistor joins xout1 and xout2. It carries no DC current and loads only the antiphase mode, and without it the in-phase part of the loop gain at fs is negative. BOOST closes an nFET switch that puts a second differential load in parallel, which raises the growth rate of the crystal mode without raising the supply current. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS and CLK is held low. CLK comes from a comparator of xin1 against xin2, which loads both inputs equally.
+Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 80/1 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST closes an nFET switch that puts a second output load of 900 kΩ in parallel. It adds no current and, on this core, slows the growth of the crystal mode, which is why the boost is still to be redesigned. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS and CLK is held low. CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
