@@ -271,3 +271,55 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - ``todo:fault:nfet_widened``.
 
 The review found sound, with its numbers: the loop gain of 4.00 to 5.44 at the six points, a growing crystal root at every corner, supply and board, every other root decaying at the locked corners in run and boost mode, the steady state with an asymmetric mismatch sample (pull -9.0 ppm, duty 50.5 % at slow_cold 0.75 V), the EN-low state, and the boost switch at 52 kΩ or less against 450 kΩ a side. It also noted that the negres bench's pull_est_ppm (+55 ppm to +291 ppm) has the opposite sign to the roots bench and the steady pulling, so it is not quoted as a pulling figure.
+
+Review of the bias
+------------------
+
+The first attempt of the bias (the xtal32k study, section "The bias") was reviewed by working concrete cases at slow_cold 0.75 V, fast_hot 1.0 V, at start-up and at crossings of the locked corners, on copies of the schematic's netlist. The review ran the loop and steady benches, operating points of every bias branch, 20 samples of the kit's mismatch sections at fast_hot and slow_cold, supply ramps from 1 us to 5 ms and EN toggles. It did not run the modes, rcmode or roots benches, BOOST, or any extracted netlist. None of the findings below is mended yet. Each is held by the row or test named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Held by
+   * - 32
+     - The kit's mismatch breaks supply_current at fast_hot 1.0 V. The steady bench gives 1.519 uA and 1.529 uA for the mismatch samples of seeds 2 and 3, against 1.475 uA nominal. Over 20 samples the operating point spreads by 39 nA (one sigma), so the nominal margin of 25 nA is 0.6 sigma.
+     - high
+     - Open the window between this finding and finding 33 by removing the leakage of finding 34 and the supply rise of finding 35, then set the tail for 2 sigma on both rows. Larger reference devices, MNR1 above all, narrow the spread.
+     - The reason of ``xtal32k:spec:supply_current*``. The locked rows judge mismatch only for the loop gain at typical.
+   * - 33
+     - The kit's mismatch breaks loop_gain at fast_hot 0.75 V. Six of 20 samples fall below 3, the least 2.755 (seed 8), against 3.10 nominal. Across the samples the gain rises about 3 per uA of supply current, so 2 sigma of gain margin needs about 80 nA more current where finding 32 has 25 nA to spare.
+     - high
+     - As for finding 32. With this spread no tail ratio of this bias meets both rows.
+     - ``tests/test_bias_review.py``, seed 8 at fast_hot 0.75 V, a listed miss.
+   * - 34
+     - The start-up device MST3 leaks into vbp while the reference runs: 3.1 nA at fast_hot 1.0 V against 0.04 nA at typical. Moving its drain to VDD lowers the tail from 1.329 uA to 1.166 uA, so about 12 % of the current at fast_hot comes from this leakage and not from the constant-gm loop. With MST3 at 0.15/16 um the tail needs 165/4 um for a gain of 3.16 at fast_hot 0.75 V, and the headroom at slow_cold 0.75 V falls to 99.6 mV (``benches/study/bias.py``).
+     - high
+     - Keep MST3 off harder once the reference runs, with a longer or stacked device or a source above VSS, and set the tail again.
+     - ``tests/test_bias_review.py``, the leakage at fast_hot 1.0 V, a listed miss.
+   * - 35
+     - The reference's current rises with the supply at fast_hot, 35.3 nA to 37.3 nA in its first branch from 0.75 V to 1.0 V, and the cell's current by 89 nA. MPR2 sees 0.92 V at 1.0 V against the 0.21 V of the diode MPR1, so the second branch carries 0.314 of the first instead of 0.25. The loop gain is hardest at 0.75 V and the current is judged at 1.0 V, so the rise spends about 90 nA of the window.
+     - medium
+     - Hold the drain of MPR2 near the gate of MPR1 (a cascode, or MPR2 and MNR2 longer), and give the start-up stack a current that does not double from 0.75 V to 1.0 V.
+     - The reason of ``xtal32k:spec:supply_current*``.
+   * - 36
+     - At ss, 85 C, res_bcs and cap_bcs, 1.0 V, the steady bench gives 1.535 uA; the operating point is 1.528 uA at sf and 1.450 uA at tt there, against 1.434 uA at fast_hot. The reference current grows with n UT / R, so a slow nFET and a fast rppd together draw more than the ff corner. The locked corners do not reach this crossing.
+     - high
+     - Size the bias at the worst of these crossings, and run them as the crossing run.
+     - ``todo:run:crossings``.
+   * - 37
+     - At ss, -40 C, res_bcs and cap_wcs, 0.75 V, the tail headroom is 93.9 mV (99.3 mV at res_typ), against 104.2 mV at slow_cold. The tail is still saturated (its vdsat is 82 mV) and the loop gain is 3.92. Over 20 mismatch samples at slow_cold 0.75 V the least headroom is 102.1 mV.
+     - medium
+     - Wider core pFETs or a tail with a lower vdsat, checked at this crossing.
+     - ``todo:run:crossings``.
+   * - 38
+     - A 70 kOhm crystal at fast_hot 0.75 V gives a loop gain of 2.911. The locked corners pair 70 kOhm with slow_cold only, while the stated crystal allows it at any temperature.
+     - medium
+     - State the pairing of ESR and corner in the datasheet as an assumption, or give fast_hot the gm that 70 kOhm needs.
+     - ``todo:view:datasheet`` and ``todo:run:crossings``.
+
+The review found sound: the steady bench at fast_hot 1.0 V and 0.75 V (1.475 uA and 1.355 uA, duty 44.85 % and 46.42 %), the duty cycle in the mismatch samples and at the ss crossing (45.2 % to 48.7 %), the headroom of 104.2 mV at slow_cold 0.75 V, the start of the reference from supply ramps of 1 us, 10 us, 200 us and 5 ms at the locked points, from EN rising on a steady supply (9 us to 24 us) and after EN low for 2 us, the operating point from three other guesses (reference off, start node high, reference overdriven), each of which converged to the drawn state, and the loop gain at six other crossings at 0.75 V (3.09 to 3.53).

@@ -62,6 +62,8 @@ The loop gain and headroom are from ``benches/study/bias.py``; sign-off gives th
 
 The narrow part of this design is fast_hot. The loop gain at fast_hot 0.75 V needs about 1.25 uA of core, and at 1.0 V the same mirror gives 6 % more, because the reference's current rises with the supply (35.3 nA to 37.3 nA in its first branch at fast_hot). The row therefore holds with 2 % to spare (1.475 uA) and the loop gain with 3 % (3.10). A reference with less supply dependence, or a core with more gain for its current at 85 C, is the way to a second attempt. The stretch row supply_current_low (0.3 uA at 0.75 V) is missed by far: 0.850 uA to 1.355 uA (``make``).
 
+The nominal figures hold, but the design review of this bias (findings 32 to 38) shows that they do not hold with margin. The kit's mismatch at fast_hot gives up to 1.529 uA in the steady bench and a loop gain of 2.755 at 0.75 V in one of 20 samples. About 12 % of the current at fast_hot is the leakage of the start-up device MST3 into vbp, and without it the tail ratio that holds the loop gain leaves 99.6 mV of headroom at slow_cold 0.75 V. The crossing of ss, 85 C and res_bcs draws 1.535 uA. A second attempt needs a reference whose current rises less with the supply, no leakage from its start-up, and larger reference devices against the spread.
+
 Steady state at the ends of the board
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -129,6 +129,11 @@ VARIANTS = {
                "MPK1": (0.15, 16, None), "MNK1": (0.15, 16, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
     # the drawn bias with the core pFET at its former 40/1 um
     "p40": {"MP1": (40, 1, 8), "MP2": (40, 1, 8)},
+    # MST3 four times as long against its leakage into vbp, and the tail
+    # ratio raised for the current that the leakage gave
+    "mst3_16": {"MST3": (0.15, 16, None)},
+    "mst3_16_t165": {"MST3": (0.15, 16, None), "MPT": (165, 4, None)},
+    "mst3_16_t180": {"MST3": (0.15, 16, None), "MPT": (180, 4, None)},
     # the nfet_widened fault: one core nFET ten times as wide
     "nfet_widened": {"MN1": (50, 1, None)},
     "k4_t196": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (196, 4, 14)},
