@@ -307,7 +307,7 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - Hold the drain of MPR2 near the gate of MPR1 (a cascode, or MPR2 and MNR2 longer), and give the start-up stack a current that does not double from 0.75 V to 1.0 V.
      - The reason of ``xtal32k:spec:supply_current*``.
    * - 36
-     - At ss, 85 C, res_bcs and cap_bcs, 1.0 V, the steady bench gives 1.535 uA; the operating point is 1.528 uA at sf and 1.450 uA at tt there, against 1.434 uA at fast_hot. The reference current grows with n UT / R, so a slow nFET and a fast rppd together draw more than the ff corner. The locked corners do not reach this crossing.
+     - At ss, 85 C, res_bcs and cap_bcs, 1.0 V, the steady bench gives 1.535 uA, and 1.542 uA with only the nFET slow (sf); the operating point is 1.450 uA at tt there, against 1.434 uA at fast_hot. The reference current grows with n UT / R, so a slow nFET and a fast rppd together draw more than the ff corner. The locked corners do not reach this crossing.
      - high
      - Size the bias at the worst of these crossings, and run them as the crossing run.
      - ``todo:run:crossings``.
