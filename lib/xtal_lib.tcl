@@ -290,7 +290,8 @@ namespace eval xtal {
     # above the kit's least Metal2 area
     variable pad_half_width 0.15
     variable pad_half_length 0.25
-    # Resistor cells drawn in this session, {cell type ...}, for the GDS step
+    # Resistor cells drawn since the library was sourced, {cell type ...},
+    # for the GDS step
     variable resistor_cells {}
 }
 

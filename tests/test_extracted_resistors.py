@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches" / "study"))
 
 import extracted_resistors  # noqa: E402
 import resistor_cells_sch  # noqa: E402
-from sweep import StudyError  # noqa: E402
+from test_study import expect_error  # noqa: E402
 
 SCHEMATIC = """.subckt xtal32k VDD VSS xin1 xout1 xin2 xout2
 XMN1 xout1 xin1 VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=1
@@ -32,14 +32,6 @@ Rfloat0 net_0_0 0 1e15
 Rfloat1 net_0_86_0 0 1e15
 .ends
 """
-
-
-def expect_error(function, *arguments):
-    try:
-        function(*arguments)
-    except StudyError:
-        return
-    raise AssertionError(f"{function.__name__} accepted {arguments}")
 
 
 def test_committed_cell_schematics_are_current():

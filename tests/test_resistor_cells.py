@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "xschem"))
 
 import resistor_cells_sch  # noqa: E402
 import resistor_layers  # noqa: E402
+from test_resistors import resistances  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "resistor_cells"
 LIBRARY = ROOT / "lib" / "xtal_lib.tcl"
@@ -221,22 +222,7 @@ def extract_cells():
 
 def simulate_resistance(cells):
     """Return {cell: ohm from plus to minus} of the extracted netlists at res_typ and 27 C."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    WORK.mkdir(parents=True, exist_ok=True)
-    names = sorted(cells)
-    lines = ["* extracted resistor cells at res_typ and 27 C", f".lib {models / 'models' / 'cornerRES.lib'} res_typ",
-             ".temp 27", "Vtest a 0 dc 0.1"]
-    for k, name in enumerate(names):
-        lines += [f".include {EXTRACTED / (name + '.spice')}", f"V{k} a n{k} dc 0", f"X{k} n{k} 0 0 {name}"]
-    lines += [".control", "op"] + [f"print 0.1/i(v{k})" for k in range(len(names))] + [".endc", ".end", ""]
-    (WORK / "deck.spice").write_text("\n".join(lines))
-    (WORK / ".spiceinit").write_text((models / ".spiceinit").read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=WORK, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    values = re.findall(r"^0\.1/i\(v(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or len(values) != len(names):
-        raise CellError(f"ngspice gave {len(values)} of {len(names)} values:\n{result.stdout[-1500:]}")
-    return {names[int(k)]: float(value) for k, value in values}
+    return resistances({name: name for name in cells}, WORK, [EXTRACTED / f"{name}.spice" for name in sorted(cells)])
 
 
 def test_each_cell_has_its_hand_resistance_within_two_percent():

@@ -59,25 +59,30 @@ def compare(measured, targets, tolerance=TOLERANCE):
     return faults
 
 
-def simulate(resistors):
-    """Return {name: ohm} of each resistor at res_typ and 27 C, from the kit's models in ngspice."""
+def resistances(calls, work, includes=()):
+    """Return {name: ohm} at res_typ and 27 C of each call, the text after its plus, minus and bulk nodes."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    WORK.mkdir(parents=True, exist_ok=True)
-    names = sorted(resistors)
+    work.mkdir(parents=True, exist_ok=True)
+    names = sorted(calls)
     lines = ["* resistor values at res_typ and 27 C", f".lib {models / 'models' / 'cornerRES.lib'} res_typ",
-             ".temp 27", "Vtest a 0 dc 0.1"]
+             ".temp 27", "Vtest a 0 dc 0.1"] + [f".include {path}" for path in includes]
     for k, name in enumerate(names):
-        kind, width, length = resistors[name]
-        lines += [f"V{k} a n{k} dc 0", f"X{k} n{k} 0 0 {kind} w={width}u l={length}u m=1 b=0"]
+        lines += [f"V{k} a n{k} dc 0", f"X{k} n{k} 0 0 {calls[name]}"]
     lines += [".control", "op"] + [f"print 0.1/i(v{k})" for k in range(len(names))] + [".endc", ".end", ""]
-    (WORK / "deck.spice").write_text("\n".join(lines))
-    (WORK / ".spiceinit").write_text((models / ".spiceinit").read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=WORK, capture_output=True, text=True,
+    (work / "deck.spice").write_text("\n".join(lines))
+    (work / ".spiceinit").write_text((models / ".spiceinit").read_text() + "set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True,
                             timeout=120, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     values = re.findall(r"^0\.1/i\(v(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or len(values) != len(names):
         raise ResistorError(f"ngspice gave {len(values)} of {len(names)} values:\n{result.stdout[-1500:]}")
     return {names[int(k)]: float(value) for k, value in values}
+
+
+def simulate(resistors):
+    """Return {name: ohm} of each resistor at res_typ and 27 C, from the kit's models in ngspice."""
+    calls = {name: f"{kind} w={width}u l={length}u m=1 b=0" for name, (kind, width, length) in resistors.items()}
+    return resistances(calls, WORK)
 
 
 def table_targets():

@@ -34,100 +34,12 @@ BRANCHES = {
 }
 OP_NAMES = ["idd", "core", "ref_a", "ref_b", "comparator", "startup", "vtail", "vdss_tail", "vbp", "vbn", "start_a", "start_b"]
 
-# The drawn guess of the bias nodes, with the clock path's nodes as they are
-# with the comparator balanced: its output low, the starved stage high
-NODESET_A2 = ("v(vbp)={vdd-0.38} v(vbn)={0.25} v(vtail)={vdd-0.25} v(start_a)={vdd-0.06} v(start_b)={vdd-0.14} "
-              "v(cmp_out)={0.15} v(clk_b)={vdd} v(kp)={vdd} v(kn)={0}")
-
-NODESET_A3 = ("v(vbp)={vdd-0.38} v(vbn)={0.25} v(vtail)={vdd-0.25} v(start_a)={vdd-0.06} v(start_b)={vdd-0.14} "
-              "v(cmp_out)={0.15} v(clk_b)={vdd}")
-
-# name: {device: (w, l, fingers)}; sizes in um, None keeps the drawn one
+# Variants of the drawn netlist: {device: (w, l, fingers)} with sizes in um
+# and None for the drawn value, {"=device": line} for a whole line,
+# {"+": [line, ...]} for added lines and {"nodeset": text} for a new guess
 VARIANTS = {
     "drawn": {},
-    # reference at K = 4, comparator at half the reference, tail mirror of 49
-    # drawn reference, tail at 0.8 of the drawn, nFET width swept
-    "t128": {"MPT": (128, 4, 16)},
-    "t128_n7": {"MPT": (128, 4, 16), "MN1": (7, 1, None), "MN2": (7, 1, None)},
-    "t128_n10": {"MPT": (128, 4, 16), "MN1": (10, 1, None), "MN2": (10, 1, None)},
-    "t128_n3": {"MPT": (128, 4, 16), "MN1": (3, 1, None), "MN2": (3, 1, None)},
-    "t128_p80": {"MPT": (128, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8)},
-    "t128_n7l2": {"MPT": (128, 4, 16), "MN1": (14, 2, None), "MN2": (14, 2, None)},
-    # the second clock buffer stage long and weak, against its crowbar current
-    "buf_weak": {"MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    # reference devices 2.5 times as long, at the same W/L, against its supply dependence
-    "ref_l10": {"MNR1": (2.5, 10, None), "MNR2": (20, 10, None), "MPR1": (10, 10, None), "MPR2": (10, 10, None),
-                "MPCT": (10, 10, None)},
-    "ref_l10_t128_p80": {"MNR1": (2.5, 10, None), "MNR2": (20, 10, None), "MPR1": (10, 10, None),
-                         "MPR2": (10, 10, None), "MPCT": (5, 10, None), "MPT": (128, 4, 16),
-                         "MP1": (80, 1, 8), "MP2": (80, 1, 8)},
-    # reference branch b at a quarter of branch a (MPR2 1/4, M = 1/4) with K = 32,
-    # so that M K = 8 as drawn; comparator at half the reference
-    "mk_t128_p80": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                    "MPT": (128, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8)},
-    "mk_t128_p120": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                     "MPT": (128, 4, 16), "MP1": (120, 1, 12), "MP2": (120, 1, 12)},
-    "mk_t128_p160": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                     "MPT": (128, 4, 16), "MP1": (160, 1, 16), "MP2": (160, 1, 16)},
-    # the M K reference with its two devices that see the supply twice as long
-    "a1_t152": {"MNR1": (0.5, 8, None), "MNR2": (16, 8, None), "MPR2": (2, 8, None), "MPCT": (2, 4, None),
-                "MPT": (152, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "a1_t144": {"MNR1": (0.5, 8, None), "MNR2": (16, 8, None), "MPR2": (2, 8, None), "MPCT": (2, 4, None),
-                "MPT": (144, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "mk_t152": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                "MPT": (152, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "mk_t160": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                "MPT": (160, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "buf_long": {"MPK1": (0.15, 16, None), "MNK1": (0.15, 16, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "cmp_half": {"MPCT": (2, 4, None)},
-    # attempt 1: M K reference, half comparator, longer start-up stack and
-    # first clock stage, 80 um core pFET
-    "a1_148": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-               "MPT": (148, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-               "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None),
-               "MPK1": (0.15, 40, None), "MNK1": (0.15, 40, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "a1_152": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-               "MPT": (152, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-               "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None),
-               "MPK1": (0.15, 40, None), "MNK1": (0.15, 40, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "a1_152_nost": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                    "MPT": (152, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                    "MPK1": (0.15, 40, None), "MNK1": (0.15, 40, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    "a1_152_nobuf": {"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-                     "MPT": (152, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-                     "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None)},
-    # attempt 1 with the first clock stage starved by mirrors of the
-    # reference, a quarter of its current each way, and released to VDD
-    # with EN low; second stage long against its crowbar current
-    "a2_148": {"nodeset": NODESET_A2,"MNR1": (0.5, 8, None), "MPR2": (1, 4, None), "MPCT": (2, 4, None),
-               "MPT": (148, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-               "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None),
-               "=MPK1": "XMPK1 clk_b cmp_out kp VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1",
-               "=MNK1": "XMNK1 clk_b cmp_out kn VSS sg13_lv_nmos w=0.15u l=4u ng=1 m=1",
-               "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None),
-               "+": ["XMPKS kp vbp VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=1",
-                     "XMNKS kn vbn VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1",
-                     "XMPKOFF clk_b EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1"]},
-    "a2_148_cmpfull": {"nodeset": NODESET_A2,"MNR1": (0.5, 8, None), "MPR2": (1, 4, None),
-               "MPT": (148, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-               "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None),
-               "=MPK1": "XMPK1 clk_b cmp_out kp VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1",
-               "=MNK1": "XMNK1 clk_b cmp_out kn VSS sg13_lv_nmos w=0.15u l=4u ng=1 m=1",
-               "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None),
-               "+": ["XMPKS kp vbp VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=1",
-                     "XMNKS kn vbn VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1",
-                     "XMPKOFF clk_b EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1"]},
-    # attempt 1 as drawn: M K reference, full comparator, longer start-up
-    # stack, both first clock devices 16 um long and a weak second stage
-    "a3_150": {"nodeset": NODESET_A3, "MNR1": (0.5, 8, None), "MPR2": (1, 4, None),
-               "MPT": (150, 4, 16), "MP1": (80, 1, 8), "MP2": (80, 1, 8),
-               "MST1A": (0.15, 100, None), "MST1B": (0.15, 100, None), "MST1C": (0.15, 100, None),
-               "MPK1": (0.15, 16, None), "MNK1": (0.15, 16, None), "MPK2": (0.3, 1, None), "MNK2": (0.15, 1, None)},
-    # the drawn bias with the core pFET at its former 40/1 um
+    # the core pFET at its former 40/1 um
     "p40": {"MP1": (40, 1, 8), "MP2": (40, 1, 8)},
     # MST3 four times as long against its leakage into vbp, and the tail
     # ratio raised for the current that the leakage gave
@@ -136,18 +48,7 @@ VARIANTS = {
     "mst3_16_t180": {"MST3": (0.15, 16, None), "MPT": (180, 4, None)},
     # the nfet_widened fault: one core nFET ten times as wide
     "nfet_widened": {"MN1": (50, 1, None)},
-    "k4_t196": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (196, 4, 14)},
-    "k4_t184": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (184, 4, 16)},
-    "k4_t208": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (208, 4, 16)},
-    "k4_t196_p64": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (196, 4, 14),
-                    "MP1": (64, 1, 8), "MP2": (64, 1, 8)},
-    "k4_t196_p80": {"MNR2": (4, 4, None), "MPCT": (2, 4, None), "MPT": (196, 4, 14),
-                    "MP1": (80, 1, 8), "MP2": (80, 1, 8)},
 }
-
-
-class BiasError(Exception):
-    pass
 
 
 def resize(text, name, width=None, length=None, fingers=None):

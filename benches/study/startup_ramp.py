@@ -28,7 +28,6 @@ RAMPS_US = [10, 200]
 SETTLE_US = 300
 STARTED_VBN = 0.05
 CURRENT_TOLERANCE = 0.10
-NAMES = ["idd_end", "vbn_end", "vbp_end", "t_on", "idd_op"]
 
 
 def deck(corner, vdd, ramp_us, netlist):
