@@ -23,6 +23,10 @@ NEGLIGIBLE = 1e-7
 CRYSTAL_WINDOW = 0.02
 CRYSTAL_DAMPING = 0.01
 
+# Every sweep of tb_modes runs from 1 Hz to 1 GHz, and a port file must hold all
+# of it: a root above the end of a cut sweep is not seen.
+SWEEP_HZ = (1.0, 1e9)
+
 
 @dataclass(frozen=True)
 class PortModel:
@@ -240,7 +244,7 @@ def main():
         folder = run_folder()
         values = read_figure_file(folder / "modes_arm.txt", ["arm_r1", "arm_l1", "arm_c1"])
         arm = Arm(values["arm_r1"], values["arm_l1"], values["arm_c1"])
-        roots = {mode: mode_figures(*read_port_matrix(folder, mode, "modes"), arm) for mode in ("run", "boost")}
+        roots = {mode: mode_figures(*read_port_matrix(folder, mode, "modes", SWEEP_HZ), arm) for mode in ("run", "boost")}
     except OutputError as error:
         print(f"modes: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from spice_output import OutputError, print_figures, read_wrdata, run_folder
+from spice_output import OutputError, check_scale_ends, print_figures, read_wrdata, run_folder
 
 FIGURES = ["rc_grows", "rc_sigma_per_s", "rc_freq_khz", "rc_grows_boost", "rc_sigma_boost_per_s",
            "rc_freq_boost_khz"]
@@ -16,6 +16,9 @@ FIGURES = ["rc_grows", "rc_sigma_per_s", "rc_freq_khz", "rc_grows_boost", "rc_si
 LOW_V = 0.5e-3
 HIGH_V = 20e-3
 LEAST_POINTS = 1000
+# Both transients of tb_rcmode run from 0 to this stop time. A file that ends
+# before it fails, so that a mode that grows late is not read as one that does not.
+STOP_S = 200e-6
 
 
 def first_above(time, magnitude, level, start=0.0):
@@ -80,7 +83,9 @@ def main():
         folder = run_folder()
         results = {}
         for mode in ("run", "boost"):
-            time, vectors = read_wrdata(folder / f"rcmode_{mode}.txt", ["difference"], complex_values=False)
+            path = folder / f"rcmode_{mode}.txt"
+            time, vectors = read_wrdata(path, ["difference"], complex_values=False)
+            check_scale_ends(path, time, 0.0, STOP_S, "s")
             results[mode] = mode_figures(time, vectors["difference"])
             grows, rate, hertz = results[mode]
             print(f"rcmode: {mode} mode {'grows' if grows else 'does not grow'}, {rate:+.4g} 1/s, "

@@ -7,12 +7,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from spice_output import OutputError, print_figures, read_figure_file, read_wrdata, run_folder
+from spice_output import OutputError, check_scale_ends, print_figures, read_figure_file, read_wrdata, run_folder
 
 ITERATIONS = 50
 TOLERANCE_HZ = 1e-7
 FIGURES = ["sigma_pred_per_s", "f_pred_ppm", "sigma_pred_boost_per_s", "f_pred_boost_ppm", "mode_phase_deg"]
 OPTIONAL_FIGURES = ["tau_pred_ms", "tau_pred_boost_ms"]
+# Every sweep of tb_roots runs over fs +-5000 ppm, and a port file must hold all of it
+SWEEP_HZ = (32604.16, 32931.84)
 
 
 @dataclass(frozen=True)
@@ -123,11 +125,20 @@ def fastest_mode(modes):
     return max(modes, key=lambda mode: mode.sigma)
 
 
-def read_port_matrix(folder, mode, bench="roots"):
-    """Return the sweep and the 2 by 2 arm-port impedance of one mode."""
+def read_port_matrix(folder, mode, bench="roots", band=SWEEP_HZ):
+    """Return the sweep and the 2 by 2 arm-port impedance of one mode.
+
+    Each port file must sweep the whole band, from its first to its last
+    frequency in Hz, as the bench's deck asks.
+    """
     names = ["port1", "port2"]
-    frequency, first = read_wrdata(folder / f"{bench}_{mode}_port1.txt", names, complex_values=True)
-    second_frequency, second = read_wrdata(folder / f"{bench}_{mode}_port2.txt", names, complex_values=True)
+    sweeps = []
+    for port in ("port1", "port2"):
+        path = folder / f"{bench}_{mode}_{port}.txt"
+        scale, vectors = read_wrdata(path, names, complex_values=True)
+        check_scale_ends(path, scale, *band, "Hz")
+        sweeps.append((scale, vectors))
+    (frequency, first), (second_frequency, second) = sweeps
     if len(second_frequency) != len(frequency) or np.any(second_frequency != frequency):
         raise OutputError(f"{mode}: the two port runs have different sweeps")
     impedance = np.empty((len(frequency), 2, 2), complex)

@@ -26,19 +26,51 @@ def parse_number(text, where):
     return value
 
 
+def read_whole_file(path):
+    """Return the text of a file that ngspice wrote, or raise when it is missing, empty or cut short.
+
+    ngspice ends every line it writes, so a file whose last line has no
+    newline was cut, and its last value may be cut inside its digits and still
+    read as a number. A file cut between two lines is left to its reader: a
+    figure goes missing, or a sweep or transient ends before its stop.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: file not found")
+    text = path.read_text()
+    if not text.strip():
+        raise OutputError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        last = text.splitlines()[-1].strip()
+        raise OutputError(f"{path}: the last line '{last[-40:]}' has no newline, the file is cut short")
+    return text
+
+
+def check_scale_ends(path, scale, first, last, unit="", tolerance=1e-6):
+    """Raise unless the scale of a wrdata file runs from first to last, as its analysis asked.
+
+    A file cut between two lines reads as a shorter sweep or transient, so a
+    post script names the ends it expects. Each end must lie within tolerance
+    of its value, relative to that value or, for an end at zero, to the other.
+    """
+    for name, value, expected, other in (("starts", scale[0], first, last), ("ends", scale[-1], last, first)):
+        slack = tolerance * abs(expected if expected else other)
+        if abs(value - expected) > slack:
+            raise OutputError(f"{path}: the {'sweep' if unit == 'Hz' else 'run'} {name} at {value:.7g} {unit}, "
+                              f"expected {expected:.7g} {unit}; the file is cut short or from another run")
+
+
 def read_wrdata(path, names, complex_values):
     """Return the scale and the named vectors of a wrdata file.
 
     The file must be written with wr_vecnames and wr_singlescale set, so that
     its first line names the scale and then every column. A complex vector
-    takes two columns under the same name, real part first.
+    takes two columns under the same name, real part first. A file whose last
+    line lacks its newline fails; whether the scale reaches its end is left to
+    the caller, through check_scale_ends.
     """
     path = Path(path)
-    if not path.is_file():
-        raise OutputError(f"{path}: file not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise OutputError(f"{path}: empty file")
+    lines = [line for line in read_whole_file(path).splitlines() if line.strip()]
 
     # Name the columns
     header = lines[0].split()
@@ -110,13 +142,9 @@ def read_figures(text, names, where="output"):
 
 
 def read_figure_file(path, names):
+    """Return {name: value} for every named figure that ngspice printed to a file, or raise."""
     path = Path(path)
-    if not path.is_file():
-        raise OutputError(f"{path}: file not found")
-    text = path.read_text()
-    if not text.strip():
-        raise OutputError(f"{path}: empty file")
-    return read_figures(text, names, str(path))
+    return read_figures(read_whole_file(path), names, str(path))
 
 
 def run_folder():
@@ -141,10 +169,12 @@ def main(argv):
         print("usage: spice_output.py FILE FIGURE...", file=sys.stderr)
         return 2
     path = Path(argv[1])
-    if not path.is_file():
-        print(f"figures: {path}: file not found", file=sys.stderr)
+    try:
+        text = read_whole_file(path)
+    except OutputError as error:
+        print(f"figures: {error}", file=sys.stderr)
         return 1
-    figures, problems = collect_figures(path.read_text(), argv[2:], str(path))
+    figures, problems = collect_figures(text, argv[2:], str(path))
     for problem in problems:
         print(f"figures: {problem}", file=sys.stderr)
     if problems:

@@ -86,10 +86,16 @@ def hf_amplitude(time, wave, first, last, periods):
 
 
 def pins_hf_amplitude(path, clock):
-    """Return the greatest amplitude above the band edge on the pins of PINS."""
+    """Return the greatest amplitude above the band edge on the pins of PINS.
+
+    The file must cover the window of whole CLK periods; one cut before its end fails, naming the file.
+    """
     time, waves = read_wrdata(path, PINS, False)
     periods = whole(clock["clk_periods"], "clk_periods")
-    return max(hf_amplitude(time, waves[name], clock["clk_first"], clock["clk_last"], periods) for name in PINS)
+    try:
+        return max(hf_amplitude(time, waves[name], clock["clk_first"], clock["clk_last"], periods) for name in PINS)
+    except OutputError as error:
+        raise OutputError(f"{path}: {error}") from None
 
 
 def steady_figures(run, clock):

@@ -69,6 +69,11 @@ def test_missing_figure_fails():
     expect_error(sweep.read_figures, figure_file("gain_fs = 3.5\n"), ["gain_fs", "mag_fs"])
 
 
+def test_figure_cut_in_its_exponent_fails():
+    expect_error(sweep.read_figures, figure_file("mag_fs = 4.25\ngain_fs = 3.500"), ["gain_fs"])
+    assert sweep.read_figures(figure_file("mag_fs = 4.25\ngain_fs = 3.500\n"), ["gain_fs"]) == {"gain_fs": 3.5}
+
+
 # Boost ratio and tau floor
 
 def test_boost_ratio_of_growing_modes():

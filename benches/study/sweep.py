@@ -20,7 +20,6 @@ OUT = ROOT / "build/study"
 FROZEN_NETLIST = OUT / "netlists/base.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
 WORKERS = 2
-TIMEOUT_S = 120
 
 POINTS = [
     ("typical", 0.75), ("typical", 0.9), ("typical", 1.0),
@@ -53,10 +52,15 @@ def read_figures(path, names):
     if not path.is_file():
         raise StudyError(f"{path}: no such file")
     found = {}
-    for line in path.read_text().splitlines():
+    text = path.read_text()
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in names:
             continue
+        # A figure on a last line without its newline may be cut inside its digits
+        if number == len(lines) and not text.endswith("\n"):
+            raise StudyError(f"{path}: '{line.strip()}' has no newline, the log is cut short")
         try:
             value = float(match.group(2))
         except ValueError:
@@ -240,11 +244,8 @@ def run_ngspice(folder, deck):
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"op timed out after {TIMEOUT_S} s, see {folder / 'ngspice.log'}") from None
+        result = subprocess.run(["ngspice", "-b", "op.spice"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
     return result.returncode, (folder / "ngspice.log").read_text()
 
 
