@@ -3,6 +3,7 @@
 
 import importlib
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -103,6 +104,111 @@ def header_lines(corner, vdd, models):
     return lines
 
 
+IDENTIFIER = re.compile(r"(?<![\w.])[a-z_]\w*")
+DEFINED = re.compile(r"(?<![\w.])([a-z_]\w*)\s*=(?!=)")
+BRACED = re.compile(r"\{([^{}]*)\}")
+# settings with an argument of their own in run_deck.sh
+RESERVED = {"vdd": "give the supply as the VDD argument"}
+
+
+def deck_cards(path, seen=None):
+    """Return the cards of a deck and of every file it includes, lower case, continuations joined.
+
+    .lib lines (the kit's models) are not read, and .control blocks are left out.
+    """
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise ConfigError(f"{path}: file not found")
+    cards = []
+    control = False
+    for number, line in enumerate(path.read_text().splitlines()):
+        text = line.strip().lower()
+        if number == 0 and path.suffix == ".spice" and text.startswith("*"):
+            continue
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith(".control"):
+            control = True
+        if control:
+            control = not text.startswith(".endc")
+            continue
+        if text.startswith("+") and cards:
+            cards[-1] += " " + text[1:]
+        elif text.startswith(".include"):
+            words = line.split()
+            if len(words) < 2:
+                raise ConfigError(f"{path}: '{line.strip()}' names no file")
+            name = words[1].strip("\"'")
+            cards += deck_cards(path.parent / name if not Path(name).is_absolute() else name, seen)
+        else:
+            cards.append(text)
+    return cards
+
+
+def used_parameters(cards):
+    """Return the global parameters that reach the circuit, and the subcircuit parameters.
+
+    A global parameter reaches the circuit when an expression at the top level,
+    in a .param line or in a subcircuit that the top level places names it.
+    """
+    bodies = {"": []}
+    local = {"": set()}
+    current = ""
+    for card in cards:
+        words = card.split()
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            bodies[current] = [card]
+            local[current] = {word.split("=")[0] for word in words[2:] if "=" in word}
+        elif words[0] == ".ends":
+            current = ""
+        else:
+            bodies.setdefault(current, []).append(card)
+
+    # Follow the instances down from the top level
+    placed = {""}
+    waiting = [""]
+    while waiting:
+        for card in bodies[waiting.pop()]:
+            if card.startswith("x"):
+                names = [word for word in card.split()[1:] if "=" not in word]
+                if names and names[-1] in bodies and names[-1] not in placed:
+                    placed.add(names[-1])
+                    waiting.append(names[-1])
+
+    # Inside a subcircuit its own parameters hide the global ones
+    used = set()
+    for name in placed:
+        for card in bodies[name]:
+            if card.startswith(".param"):
+                # a name counts where it stands other than as the left side of its own assignment
+                defined = DEFINED.findall(card)
+                named = IDENTIFIER.findall(card)
+                found = {word for word in named if named.count(word) > defined.count(word)}
+            else:
+                found = {word for expression in BRACED.findall(card) for word in IDENTIFIER.findall(expression)}
+            used |= found - local[name]
+    return used, set().union(*local.values())
+
+
+def refused_settings(deck, names):
+    """Return a message for each setting name that would not reach the simulation of deck."""
+    used, local = used_parameters(deck_cards(deck))
+    messages = []
+    for name in names:
+        if name in RESERVED:
+            messages.append(f"setting {name} is refused: {RESERVED[name]}")
+        elif name in local and name not in used:
+            messages.append(f"setting {name} is a parameter of a subcircuit, which a global value does not reach")
+        elif name not in used:
+            messages.append(f"setting {name} reaches nothing in {Path(deck).name}")
+    return messages
+
+
 def bench_module(bench):
     if bench not in BENCHES:
         raise ConfigError(f"no bench '{bench}' (one of {', '.join(BENCHES)})")
@@ -121,7 +227,8 @@ def optional_figures(bench):
 
 
 def main(argv):
-    usage = "usage: bench_config.py header CORNER VDD MODELS | corners | figures BENCH | optional BENCH"
+    usage = ("usage: bench_config.py header CORNER VDD MODELS | corners | figures BENCH | optional BENCH"
+             " | settings DECK NAME...")
     try:
         if len(argv) == 5 and argv[1] == "header":
             corners = read_corners()
@@ -134,6 +241,11 @@ def main(argv):
             print(" ".join(figures(argv[2])))
         elif len(argv) == 3 and argv[1] == "optional":
             print(" ".join(optional_figures(argv[2])))
+        elif len(argv) >= 3 and argv[1] == "settings":
+            messages = refused_settings(argv[2], argv[3:])
+            for message in messages:
+                print(f"bench_config: {message}", file=sys.stderr)
+            return 1 if messages else 0
         else:
             print(usage, file=sys.stderr)
             return 2

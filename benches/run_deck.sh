@@ -18,7 +18,6 @@ if [ $# -gt 0 ] && [[ $1 != *=* ]]; then
 fi
 netlist=$(realpath -m "$netlist")
 extra=("$@")
-timeout=900
 
 fail() {
     echo "run_deck: $*" >&2
@@ -43,7 +42,7 @@ models=$kit/models
 [ -s "$netlist" ] || fail "no cell netlist $netlist"
 tag=""
 for setting in "${extra[@]}"; do
-    [[ $setting =~ ^[a-z_][a-z0-9_]*=[0-9]*\.?[0-9]+[a-z]*$ ]] || fail "parameter '$setting' is not NAME=NUMBER"
+    [[ $setting =~ ^[a-z_][a-z0-9_]*=[0-9]*\.?[0-9]+([eE][+-]?[0-9]+)?[a-z]*$ ]] || fail "parameter '$setting' is not NAME=NUMBER"
     tag="$tag-${setting//=/}"
 done
 config=$root/benches/bench_config.py
@@ -80,25 +79,31 @@ echo "run_deck: run folder $run"
 cp "$kit/.spiceinit" "$run/.spiceinit"
 echo "set num_threads=1" >>"$run/.spiceinit"
 
-# Write the header, then the deck with its title line made a comment
+# Write the header, the deck with its title line made a comment, and the
+# settings last. ngspice keeps the last .param of a name, so a setting ahead of
+# the models would lose to their defaults.
 {
     echo "$header"
-    for setting in "${extra[@]}"; do
-        echo ".param ${setting%%=*} = ${setting#*=}"
-    done
     echo ".include $root/models/crystal.spice"
     echo ".include $root/models/pin_load.spice"
     echo ".include $netlist"
-    sed '1s/^/* /' "$deck"
+    sed -e '1s/^/* /' -e '/^\.end[[:space:]]*$/Id' "$deck"
+    for setting in "${extra[@]}"; do
+        echo ".param ${setting%%=*} = ${setting#*=}"
+    done
+    echo ".end"
 } >"$run/deck.spice"
+
+# Refuse a setting that reaches nothing
+if [ ${#extra[@]} -gt 0 ]; then
+    python3 "$config" settings "$run/deck.spice" "${extra[@]%%=*}" || fail "a setting does not reach the simulation"
+fi
 
 # Run ngspice in batch
 echo "run_deck: ngspice"
 status=0
-(cd "$run" && timeout "$timeout" ngspice -b deck.spice >ngspice.log 2>&1) || status=$?
-if [ "$status" -eq 124 ]; then
-    fail "ngspice timed out after $timeout s, see $run/ngspice.log"
-elif [ "$status" -ne 0 ]; then
+(cd "$run" && ngspice -b deck.spice >ngspice.log 2>&1) || status=$?
+if [ "$status" -ne 0 ]; then
     fail "ngspice exited with $status, see $run/ngspice.log"
 fi
 

@@ -19,7 +19,7 @@ The crystal is the Van Dyke equivalent circuit described in "Quartz MEMS Oscilla
      - exact, because L1 is computed from C1
    * - C1
      - 3.5 fF
-     -
+     - ``xtal_c1``, or ``c1`` on one instance
    * - L1
      - 1/((2π·fs)²·C1), about 6,740 H
      -
@@ -28,9 +28,11 @@ The crystal is the Van Dyke equivalent circuit described in "Quartz MEMS Oscilla
      - 50 kΩ at typical and fast_hot, 70 kΩ at slow_cold, set by the corner
    * - C0
      - 1.3 pF
-     -
+     - ``xtal_c0``, or ``c0`` on one instance
 
 These are the values listed for common 32.768 kHz tuning-fork crystals in a small package (R1 up to 70 kΩ, C0 of 1.1 pF to 1.35 pF, C1 near 3.5 fF). The measured chip of "Quartz Resonator Based, 0.12 μW, 32768 Hz Oscillator with ±100 ppm Frequency Accuracy" (Section 3) used discrete tuning-fork crystals of the same class. The file defines no default for ``xtal_esr``, so a testbench that forgets the parameter fails.
+
+To simulate a crystal of your own, set ``xtal_c1``, ``xtal_c0`` and ``xtal_esr`` after the file is included, for example ``benches/run_deck.sh loop typical 0.9 xtal_c0=1.1p``. L1 is computed from C1, so fs stays at 32,768.0 Hz. ngspice keeps the last ``.param`` of a name, which is why a value set ahead of the include would be lost.
 
 The subcircuit ``crystal_static`` holds C0 alone. It replaces a crystal where a testbench measures the circuit at the motional arm's ports.
 
@@ -51,9 +53,9 @@ Pin load
    * - bond pad
      - 50 fF
    * - package lead, bond wire and board trace
-     - ``cboard``, 1.0 pF unless set
+     - ``cboard``, from the parameter ``board``, 1.0 pF unless set
 
-The board capacitance of a user's board lies between 0.5 pF and 2.0 pF per pin. You choose it on the instance, for example ``Xload_xin1 xin1 vdd 0 pin_load cboard=2.0p``. The testbenches use the default.
+The board capacitance of a user's board lies between 0.5 pF and 2.0 pF per pin. Every testbench takes it from ``board`` (``board=2p`` to ``benches/run_deck.sh``), and one instance can be given its own with ``cboard``, for example ``Xload_xin1 xin1 vdd 0 pin_load cboard=2.0p``.
 
 The capacitance below was measured at 32,768 Hz with the pin biased at half the supply, by AC analysis of ``pin_load`` alone at the default board capacitance. The leakage is the DC current into the pin at the same bias. The table is the output of ``benches/pin_load_table.sh``.
 

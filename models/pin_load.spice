@@ -39,8 +39,12 @@ D2 anode cathode pin_pdiode_perimeter area={pin_diode_perimeter}
 D3 anode cathode pin_pdiode_corner area={pin_diode_corners}
 .ends pin_pdiode
 
+* Board capacitance of each pin, 0.5 pF to 2.0 pF; a deck sets board after
+* this file, or cboard on one instance
+.param board = 1.0p
+
 * Two diodes to each rail as in the kit's DCN and DCP cells, then pad and board
-.subckt pin_load pin vdd vss cboard=1.0p
+.subckt pin_load pin vdd vss cboard={board}
 Xn0 vss pin pin_ndiode
 Xn1 vss pin pin_ndiode
 Xp0 pin vdd pin_pdiode

@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "stu
 
 import core_map  # noqa: E402
 import map_tables  # noqa: E402
-import steady_boards  # noqa: E402
 from test_study import expect_error  # noqa: E402
 
 CELL = """.subckt xtal32k VDD VSS EN BOOST CLK xin1 xout1 xin2 xout2
@@ -111,15 +110,3 @@ def test_a_failed_row_at_or_above_the_drawn_tail_fails_the_margin():
     rows = [modes_row([1.0] * 3, [(-1e4, 0.0)] * 3, 16), modes_row([1.0] * 3, [(-1e4, 0.0)] * 3, 19, error="op")]
     expect_error(map_tables.first_growing_gm, rows)
 
-
-# Steady bench at the board ends
-
-def test_board_variant_sets_every_pin_load():
-    deck = "* tb\n" + "".join(f"Xload_{pin} {pin} vdd 0 pin_load\n" for pin in ("xin1", "xout1", "xin2", "xout2"))
-    assert steady_boards.board_variant(deck).count("pin_load cboard={board}") == 4
-
-
-def test_board_variant_fails_on_a_deck_with_three_loads_or_set_loads():
-    three = "".join(f"Xload_{pin} {pin} vdd 0 pin_load\n" for pin in ("xin1", "xout1", "xin2"))
-    expect_error(steady_boards.board_variant, three)
-    expect_error(steady_boards.board_variant, three + "Xload_xout2 xout2 vdd 0 pin_load cboard=2p\n")

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,33 +10,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sweep import FIGURES, OUT, ROOT, StudyError, read_figures  # noqa: E402
+from sweep import FIGURES, ROOT, read_figures  # noqa: E402
 
 DECK = ROOT / "build/netlist/tb_steady.spice"
-VARIANT = OUT / "tb_steady_board.spice"
 CELL = ROOT / "build/netlist/xtal32k.spice"
 POINTS = [(corner, vdd) for corner in ("typical", "slow_cold", "fast_hot") for vdd in (0.75, 1.0)]
 # Sign-off runs the steady bench at 1 pF only, because each long run takes
 # minutes and CI must end within the hour on two cores.
 BOARDS = ["0.5p", "2p"]
 SHOWN = ["mode_ok", "idd_ua", "pull_ppm", "duty_pct", "amp_xin_v", "hf_amp_v"]
-LOAD_LINE = re.compile(r"^(X\S+ \S+ \S+ \S+ pin_load)\s*$", re.MULTILINE)
-
-
-def board_variant(text):
-    """Return the steady deck with cboard={board} on each of its four pin loads."""
-    text, count = LOAD_LINE.subn(r"\1 cboard={board}", text)
-    if count != 4:
-        raise StudyError(f"the steady deck has {count} plain pin_load lines, expected 4")
-    return text
 
 
 def run_point(case):
     corner, vdd, board = case
     result = subprocess.run([str(ROOT / "benches/run_deck.sh"), "steady", corner, str(vdd), str(CELL),
-                             f"board={board}"], env=dict(os.environ, RUN_DECK_TESTBENCH=str(VARIANT)),
-                            capture_output=True, text=True)
-    folder = ROOT / "build/runs" / f"steady-{VARIANT.stem}-{corner}-{vdd}-{CELL.stem}-board{board}"
+                             f"board={board}"], capture_output=True, text=True)
+    folder = ROOT / "build/runs" / f"steady-{corner}-{vdd}-{CELL.stem}-board{board}"
     row = {"corner": corner, "vdd": vdd, "board": board}
     if result.returncode != 0:
         lines = [line for line in result.stderr.splitlines() if line.startswith("run_deck:")]
@@ -61,12 +49,6 @@ def main():
         if not path.is_file():
             print(f"steady_boards: no {path}, run make netlists", file=sys.stderr)
             return 1
-    try:
-        VARIANT.parent.mkdir(parents=True, exist_ok=True)
-        VARIANT.write_text(board_variant(DECK.read_text()))
-    except StudyError as failure:
-        print(f"steady_boards: {failure}", file=sys.stderr)
-        return 1
     cases = [(corner, vdd, board) for corner, vdd in POINTS for board in BOARDS]
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         rows = list(pool.map(run_point, cases))

@@ -133,11 +133,11 @@ Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xi
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
-The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.spice`, described in `doc/models.rst`. The pin load uses junction models of the project with the kit's values and no transit time, because the kit's diode cards stall a large-swing transient, and its board capacitance `cboard` is 1.0 pF unless a testbench sets it between 0.5 pF and 2.0 pF. Their values and the results of the design study so far are in `doc/study.rst`.
+The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.spice`, described in `doc/models.rst`. The pin load uses junction models of the project with the kit's values and no transit time, because the kit's diode cards stall a large-swing transient, and its board capacitance comes from the parameter `board`, 1.0 pF unless a testbench sets it between 0.5 pF and 2.0 pF. Their values and the results of the design study so far are in `doc/study.rst`.
 
 ## Testbenches
 
-Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails. Set `RUN_DECK_TESTBENCH` to the path of a variant of the bench's deck to run that variant with the bench's post script, as `benches/study/steady_boards.py` does.
+Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. Each `NAME=VALUE` is written as a `.param` after the models and the deck, as sign-off does, so it overrides their defaults (for example `xtal_c0=1.1p` for a crystal of your own, or `board=2p`). A setting that no expression of the deck reaches, such as a misspelt name or a parameter of one subcircuit, is refused before ngspice starts. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails. Set `RUN_DECK_TESTBENCH` to the path of a variant of the bench's deck to run that variant with the bench's post script, as `benches/study/steady_boards.py` does.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
@@ -152,7 +152,7 @@ The roots bench finds the crystal-mode roots from the 2 by 2 impedance matrix at
 
 The modes bench sees every root of the loop, not only those near fs. It fits the 2 by 2 arm-port impedance over nine decades with vector fitting, with common poles and unstable poles kept, drops the poles that carry less than 1e-7 of the data, and fails when the fit is worse than 1e-3 of the peak. Every root of the loop is then an eigenvalue of the fitted port model with both motional arms attached. A root within 2 % of fs that grows or decays slower than 1 % of ws is a crystal root, and every other root is an RC mode. A positive rc_sigma_max_per_s is an RC mode that grows. The rcmode bench shows the same mode in a transient. X1 is charged by 10 mV so that the two halves differ, EN rises at 1 us, and the growth rate is read while the output difference rises from 0.5 mV to 20 mV. The frequency is that of the zero crossings after that, which in a relaxation mode is set by the large swing and not by the root.
 
-Both benches take the board capacitance of each pin from the parameter `board`, which sign-off sets from the rows and which you give to `benches/run_deck.sh` as `board=1p`.
+Every bench takes the board capacitance of each pin from the parameter `board`, 1.0 pF unless set. Sign-off sets it from the rows that name it, and you give it to `benches/run_deck.sh` as `board=2p`.
 
 The steady bench charges the motional capacitor of each crystal through a step source in series with it (``crystal_seeded`` in ``models/crystal.spice``), so the run starts from the true operating point without ``.ic`` or ``uic``. It first searches the steady amplitude. Short runs at a 0.1 us step give the growth rate of the envelope for a charge on C1, seeds of 10 V and 5,000 V must bracket a stable zero of that rate, and six steps of regula falsi close in on it. Where no stable zero lies between them, the bench prints ``mode_ok = 0`` and skips the long run. Otherwise the long run starts at the found charge, settles for 40 cycles and measures 102 at a maximum step of 10 ns.
 
