@@ -409,7 +409,7 @@ What the line capacitance does to the loop, from ``python3 benches/study/extract
 
 The extracted cells leave the loop as it is on the schematic: the crystal root moves by 0.1 /s and 0.4 ppm to 1.1 ppm, the fastest other root by 0.2 %. Even twice the line capacitance moves the steady pull by 1.0 ppm to 1.6 ppm more negative (worst -11.25 ppm at slow_cold 0.75 V, against 20 ppm), raises the crystal growth by 0.4 % to 1.6 % and damps the fastest other root 4 % to 5 % more. The supply current and the fast-mode amplitude do not change. The steady runs of the cells netlist are left out of the table because of their time, below; the pulls quote the 1 ns steps of ``meas``, about 0.3 ppm.
 
-Time. On this machine, with four runs at a time, a steady run took 301 s to 326 s on the schematic and on "bodies", and a modes run 3 s. With the extracted cells a modes run took 31 s to 33 s, and a steady run does not fit the 900 s that ``benches/run_deck.sh`` allows. Its deck at typical 1.0 V, run by hand in ngspice on an otherwise idle machine, went through 0.19 ms of the second 2 ms search run in 120 s, so each of the eight search runs takes about 21 minutes against about 25 s on the schematic, and the whole run about four hours; it was stopped there. The extracted netlist of the whole oscillator would hold 2 times 76 rhigh legs, 27 rppd legs in the loads and the reference and boost legs besides, so finding 10 of the xtal32k architecture's review stands: sign-off on the whole layout needs the series legs merged and given through ``extracted = "path"``, with Magic's capacitance kept on the merged line, as "bodies" does here.
+Time. On this machine, with four runs at a time, a steady run took 301 s to 326 s on the schematic and on "bodies", and a modes run 3 s. With the extracted cells a modes run took 31 s to 33 s, and a steady run stopped at the 900 s limit that ``benches/run_deck.sh`` then set. Its deck at typical 1.0 V, run by hand in ngspice on an otherwise idle machine, went through 0.19 ms of the second 2 ms search run in 120 s, so each of the eight search runs takes about 21 minutes against about 25 s on the schematic, and the whole run about four hours; it was stopped there. The extracted netlist of the whole oscillator would hold 2 times 76 rhigh legs, 27 rppd legs in the loads and the reference and boost legs besides, so finding 10 of the xtal32k architecture's review stands: sign-off on the whole layout needs the series legs merged and given through ``extracted = "path"``, with Magic's capacitance kept on the merged line, as "bodies" does here.
 
 The first schematic
 -------------------

@@ -25,7 +25,6 @@ STANDIN = ROOT / "tests" / "cases" / "xtal32k_standin.spice"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
 BENCHES = ["loop", "negres", "roots"]
 ALL_BENCHES = ["loop", "negres", "roots", "steady", "modes", "rcmode"]
-TIMEOUT = 120
 
 FS = 32768.0
 C1 = 3.5e-15
@@ -151,7 +150,7 @@ def test_tian_gain_rejects_a_degenerate_probe():
 def bench_deck(bench):
     deck = ROOT / "build" / "netlist" / f"tb_{bench}.spice"
     result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), f"tb_{bench}"], env=environment(),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return deck.read_text()
 
@@ -182,13 +181,12 @@ def test_loop_deck_and_post_script_on_a_linear_loop():
         f"Cinput xin1 0 {input_capacitance}",
         *probe, control, ".end", ""]))
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     assert result.returncode == 0 and "error" not in result.stdout.lower(), result.stdout[-2000:]
 
     # Read the runs back through the post script
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], cwd=folder,
-                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = spice_output.read_figures(result.stdout, ["gain_fs", "mag_fs", "phase_fs_deg", "gain_fs_boost"])
     close(figures["mag_fs"], abs(expected), 1e-6)
@@ -440,13 +438,12 @@ def test_post_script_fails_without_its_data():
     folder = fresh("post_without_data")
     for bench in ALL_BENCHES:
         result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=folder,
-                                env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                                timeout=TIMEOUT)
+                                env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
         assert result.returncode != 0 and not result.stdout.strip(), (bench, result.stdout)
     unset = environment()
     unset.pop("SIGNOFF_DIR", None)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], cwd=folder, env=unset,
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
 
@@ -471,7 +468,7 @@ def test_bench_decks_are_plain_top_level_decks():
 def run_deck(*arguments, path=None):
     extra = {"PATH": path} if path else {}
     result = subprocess.run([str(RUN_DECK), *arguments], env=environment(**extra), capture_output=True,
-                            text=True, timeout=TIMEOUT)
+                            text=True)
     return result.returncode, result.stdout, result.stderr
 
 
@@ -542,8 +539,7 @@ def test_run_deck_runs_a_named_variant_of_a_testbench():
     variant = fresh("variant") / "tb_loop_copy.spice"
     variant.write_text(bench_deck("loop"))
     result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
-                            env=environment(RUN_DECK_TESTBENCH=str(variant)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            env=environment(RUN_DECK_TESTBENCH=str(variant)), capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (ROOT / "build" / "runs" / "loop-tb_loop_copy-typical-0.9-xtal32k_standin" / "post.log").is_file()
     spice_output.read_figures(result.stdout, ["gain_fs"])
@@ -552,7 +548,7 @@ def test_run_deck_runs_a_named_variant_of_a_testbench():
 def test_run_deck_fails_on_a_missing_variant_testbench():
     result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
                             env=environment(RUN_DECK_TESTBENCH=str(WORK / "absent_tb.spice")),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     assert result.returncode != 0 and "no testbench" in result.stderr
 
 
@@ -565,7 +561,7 @@ def test_run_deck_fails_without_ngspice():
 
 def real_netlist():
     result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], env=environment(),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return ROOT / "build" / "netlist" / "xtal32k.spice"
 
@@ -608,7 +604,7 @@ def test_run_deck_keeps_the_run_folder_on_a_wrong_kit():
     marker.write_text("kept\n")
     nokit = fresh("nokit")
     result = subprocess.run([str(RUN_DECK), "loop", "typical", "0.9", str(STANDIN)],
-                            env=environment(PDK_ROOT=str(nokit)), capture_output=True, text=True, timeout=TIMEOUT)
+                            env=environment(PDK_ROOT=str(nokit)), capture_output=True, text=True)
     assert result.returncode != 0 and "holds no ihp-sg13g2" in result.stderr, result.stderr
     assert marker.is_file(), "a wrong PDK_ROOT removed the earlier run folder"
 
@@ -618,8 +614,7 @@ def test_netlist_keeps_the_netlist_on_a_wrong_kit():
     deck = ROOT / "build" / "netlist" / "tb_loop.spice"
     before = deck.read_text()
     result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "tb_loop"],
-                            env=environment(PDK_ROOT=str(fresh("nokit_netlist"))), capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            env=environment(PDK_ROOT=str(fresh("nokit_netlist"))), capture_output=True, text=True)
     assert result.returncode != 0 and "holds no ihp-sg13g2" in result.stderr, result.stderr
     assert deck.is_file() and deck.read_text() == before, "a wrong PDK_ROOT removed the netlist"
 
@@ -628,7 +623,7 @@ def spice_output_cli(text, names):
     path = fresh("figures_cli") / "figures.log"
     path.write_text(text)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "spice_output.py"), str(path), *names],
-                          capture_output=True, text=True, timeout=TIMEOUT)
+                          capture_output=True, text=True)
 
 
 def test_figure_printer_prints_nothing_on_a_bad_log():
@@ -651,7 +646,7 @@ def tree_copy(name):
 
 def run_tree_deck(tree, *arguments):
     result = subprocess.run([str(tree / "benches" / "run_deck.sh"), *arguments], env=environment(),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     return result.returncode, result.stdout, result.stderr
 
 

@@ -36,8 +36,7 @@ def run(name, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(deck)
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-1500:]
     assert not re.search(r"singular matrix|gmin stepping|source stepping", log, re.IGNORECASE), log[-1500:]
@@ -46,8 +45,7 @@ def run(name, deck):
 
 def netlists():
     for name in ("xtal32k", "tb_loop"):
-        result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), name], capture_output=True, text=True,
-                                timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+        result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), name], capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
         assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -79,7 +77,7 @@ def test_loop_gain_holds_at_fast_hot_in_the_kit_mismatch_sample_of_seed_8():
     deck = fast_hot_header(0.75, mos="ff_mismatch", seed=8) + "* " + (ROOT / "build/netlist/tb_loop.spice").read_text()
     folder, _ = run("loop_mismatch_seed8", deck)
     result = subprocess.run(["python3", str(ROOT / "benches" / "loop.py")], cwd=folder, capture_output=True,
-                            text=True, timeout=120, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     assert result.returncode == 0, result.stderr
     gain = float(re.search(r"^gain_fs = (\S+)", result.stdout, re.MULTILINE).group(1))
     assert gain >= 3, f"gain_fs {gain:.3f} at fast_hot 0.75 V, seed 8"

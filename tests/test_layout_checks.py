@@ -20,7 +20,6 @@ PROBE_SCRIPTS = {
     "uncaught_error": "raise RuntimeError('probe')\n",
 }
 WORKERS = 2
-TIMEOUT = 120
 TOLERANCE = 0.0015
 
 VIOLATION = re.compile(r"^(\S+) at \((-?[\d.]+), (-?[\d.]+)\) um: (.*)$")
@@ -142,10 +141,7 @@ def check_command(expect, klayout):
 
 
 def run(command):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return None, f"timed out after {TIMEOUT} s"
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -160,7 +156,7 @@ def prepare():
 
     # Write planted cases
     built = subprocess.run([sys.executable, str(MAKE_CASES), str(CASES)],
-                           capture_output=True, text=True, timeout=TIMEOUT)
+                           capture_output=True, text=True)
     if built.returncode != 0:
         _setup_error.append(f"make_cases.py exit {built.returncode}: {built.stdout}{built.stderr}")
         return

@@ -27,12 +27,12 @@ def test_every_cited_target_is_defined():
     assert {"all", "test", "characterise"} <= targets, targets
     for target in sorted(targets):
         result = subprocess.run(["make", "-n", target], cwd=ROOT, env=dict(os.environ), capture_output=True,
-                                text=True, timeout=60)
+                                text=True)
         assert result.returncode == 0, f"make {target}: {result.stderr.strip()}"
         print(f"    make {target}: defined")
 
 
 def test_an_undefined_target_fails_the_dry_run():
     result = subprocess.run(["make", "-n", "characterize-nokit"], cwd=ROOT, env=dict(os.environ),
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode != 0

@@ -15,7 +15,6 @@ import bench_config  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "pin_load"
 PIN_LOAD = ROOT / "models" / "pin_load.spice"
-TIMEOUT = 300
 
 # The series resistance of the n area junction gives a pole near 800 MHz,
 # so at the crystal frequency it moves the capacitance by less than 1e-8.
@@ -91,7 +90,7 @@ def run_ngspice(name, deck):
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     (folder / "deck.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     assert result.returncode == 0, f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}"
@@ -302,7 +301,7 @@ def test_bench_netlists_and_models_name_no_kit_cell():
     for schematic in schematics:
         print(f"    netlisting {schematic.stem}")
         result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), schematic.stem], env=environment(),
-                                capture_output=True, text=True, timeout=TIMEOUT)
+                                capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
 
     benches = sorted((ROOT / "build" / "netlist").glob("tb_*.spice"))

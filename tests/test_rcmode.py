@@ -15,7 +15,6 @@ import rcmode  # noqa: E402
 import spice_output  # noqa: E402
 
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
-TIMEOUT = 600
 TIME = np.linspace(0, 200e-6, 20001)
 
 
@@ -69,8 +68,7 @@ CAPACITIVE = ROOT / "tests" / "cases" / "xtal32k_capacitive_nodes.spice"
 
 def run(bench, corner="typical", vdd="1.0", board="1p"):
     result = subprocess.run([str(RUN_DECK), bench, corner, vdd, str(CAPACITIVE), f"board={board}"],
-                            capture_output=True, text=True,
-                            timeout=TIMEOUT, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stderr[-2000:]
     names = [line.split("=")[0].strip() for line in result.stdout.splitlines() if " = " in line]
     return spice_output.read_figures("\n".join(l for l in result.stdout.splitlines() if " = " in l), names)

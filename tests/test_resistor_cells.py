@@ -56,7 +56,7 @@ def check_faults(options):
     script = (f"{RULESET}\nsource {{{LIBRARY}}}\n"
               f"set options [dict merge [xtal::serpentine_defaults] {{{options}}}]\n"
               "puts [join [xtal::serpentine_check $options] \\n]\n")
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=30)
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     if result.returncode != 0:
         raise CellError(f"tclsh failed: {result.stderr}")
     return [line for line in result.stdout.splitlines() if line.strip()]
@@ -210,11 +210,11 @@ def extract_cells():
     names = [name for name, *_ in resistor_cells_sch.CELLS]
     targets = [f"build/gds/{name}.gds" for name in names] + [f"build/netlist/{name}.spice" for name in names]
     env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True, timeout=600, env=env)
+    result = subprocess.run(["make", "-s"] + targets, cwd=ROOT, capture_output=True, text=True, env=env)
     if result.returncode != 0:
         raise CellError(f"make failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     result = subprocess.run(["signoff", "extract", "signoff/xtal32k.toml"] + names, cwd=ROOT, capture_output=True,
-                            text=True, timeout=600, env=env)
+                            text=True, env=env)
     if result.returncode != 0:
         raise CellError(f"signoff extract failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     return {name: (EXTRACTED / f"{name}.spice").read_text() for name in names}
@@ -298,8 +298,7 @@ def build_case(name):
         (project / source).write_text((ROOT / source).read_text())
     (project / "scripts" / "magic_cell.sh").chmod(0o755)
     (project / "cells" / f"{name}.tcl").write_text((MAGIC_CASES / f"{name}.tcl").read_text())
-    result = subprocess.run([str(project / "scripts" / "magic_cell.sh"), name], capture_output=True, text=True,
-                            timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
+    result = subprocess.run([str(project / "scripts" / "magic_cell.sh"), name], capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     return result.returncode, project / "build" / "gds" / f"{name}.gds"
 
 

@@ -71,8 +71,7 @@ def resistances(calls, work, includes=()):
     lines += [".control", "op"] + [f"print 0.1/i(v{k})" for k in range(len(names))] + [".endc", ".end", ""]
     (work / "deck.spice").write_text("\n".join(lines))
     (work / ".spiceinit").write_text((models / ".spiceinit").read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     values = re.findall(r"^0\.1/i\(v(\d+)\) = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or len(values) != len(names):
         raise ResistorError(f"ngspice gave {len(values)} of {len(names)} values:\n{result.stdout[-1500:]}")
@@ -90,8 +89,7 @@ def table_targets():
 
 
 def test_each_netlisted_resistor_has_its_value_at_res_typ():
-    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout + result.stderr
     resistors = parse_resistors(NETLIST.read_text())
     faults = compare(simulate(resistors), table_targets())

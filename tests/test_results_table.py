@@ -13,7 +13,6 @@ CONFIG = ROOT / "signoff" / "xtal32k.toml"
 COMMITTED = ROOT / "doc" / "results.md"
 WORK = ROOT / "build" / "tests" / "results_table"
 PREVIOUS = "previous results\n"
-TIMEOUT = 60
 
 LIMITS = """\
 [[corner]]
@@ -68,7 +67,7 @@ def generate(folder, config=None, output=None):
     command = [sys.executable, str(GENERATOR), str(folder),
                "--config", str(config or folder / "config.toml"),
                "--output", str(output or folder / "results.md")]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def table(folder):

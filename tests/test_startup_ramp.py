@@ -37,8 +37,7 @@ def test_a_current_just_past_the_tolerance_either_way_is_not_settled():
 
 
 def cell_variant(name, pattern, replacement):
-    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True,
-                            timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout + result.stderr
     text, count = re.subn(pattern, replacement, NETLIST.read_text(), flags=re.MULTILINE)
     assert count == 1

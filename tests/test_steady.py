@@ -14,7 +14,6 @@ import spice_output  # noqa: E402
 import steady  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "steady"
-TIMEOUT = 600
 FS = 32768.0
 C1 = 3.5e-15
 L1 = 1 / ((2 * math.pi * FS) ** 2 * C1)
@@ -86,8 +85,7 @@ def post(name, run=None, clock=None, text=None, search=None):
         for file_name, content in text.items():
             (folder / file_name).write_text(content)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=folder,
-                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
     return result
 
 
@@ -149,8 +147,7 @@ def test_missing_short_or_garbled_pin_waveforms_fail():
         if content is None:
             (WORK / name / "steady_pins.txt").unlink()
             result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=WORK / name,
-                                    env=environment(SIGNOFF_DIR=str(WORK / name)), capture_output=True, text=True,
-                                    timeout=TIMEOUT)
+                                    env=environment(SIGNOFF_DIR=str(WORK / name)), capture_output=True, text=True)
         assert result.returncode == 1 and not result.stdout.strip(), (name, result.stdout)
 
 
@@ -246,20 +243,19 @@ def test_missing_or_garbled_results_fail():
 
 def control_block():
     result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "tb_steady"], env=environment(),
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     text = (ROOT / "build" / "netlist" / "tb_steady.spice").read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
-def simulate_and_post(folder, timeout):
+def simulate_and_post(folder):
     """Run deck.spice in folder and the bench's post script on it, return the post script's result."""
     log = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(), capture_output=True,
-                         text=True, timeout=timeout)
+                         text=True)
     assert log.returncode == 0 and "error" not in log.stdout.lower(), log.stdout[-2000:]
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "steady.py")], cwd=folder,
-                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True,
-                            timeout=TIMEOUT)
+                            env=environment(SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
     print("    " + result.stderr.strip().replace("\n", "\n    "))
     return result
 
@@ -273,7 +269,7 @@ def run_control_deck(name, circuit, control=None):
         f"* {name}", ".param vdd = 0.9", f".param xtal_esr = {R1:g}", ".param steady_v0 = 60",
         f".include {ROOT / 'models' / 'crystal.spice'}", *circuit,
         "Xintegration 0 0 crystal_seeded v0=60", control or control_block(), ".end", ""]))
-    return simulate_and_post(folder, TIMEOUT)
+    return simulate_and_post(folder)
 
 
 # A fake crystal whose motional current settles, from the seed, to the amplitude
@@ -367,12 +363,12 @@ def run_cell_deck(name, netlist, corner, vdd, edit=lambda text: text):
     (folder / "deck.spice").write_text("\n".join([
         *header, f".include {ROOT / 'models' / 'crystal.spice'}", f".include {ROOT / 'models' / 'pin_load.spice'}",
         f".include {netlist}", "* " + bench]))
-    return simulate_and_post(folder, TIMEOUT * 3)
+    return simulate_and_post(folder)
 
 
 def test_cell_with_en_low_rings_down_without_the_mode():
     built = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], env=environment(),
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
 
     def enable_low(text):

@@ -15,9 +15,9 @@
 # Magic puts the capacitance of each resistor body on a node of its own, tied
 # to ground through 1e15 ohm, so in the cells netlist it loads nothing.
 #
-# The steady bench on the cells netlist runs past the 900 s that
-# benches/run_deck.sh allows a run, so it is left out unless --cells-steady is
-# given; the study records one such run made by hand.
+# The steady bench on the cells netlist takes about four hours a run with the
+# default solver, so it is left out unless --cells-steady is given; the study
+# records one such run made by hand.
 
 import argparse
 import os

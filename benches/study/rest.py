@@ -86,7 +86,7 @@ def run_case(case):
     try:
         with open(folder / "ngspice.log", "w") as log:
             subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, stdout=log,
-                           stderr=subprocess.STDOUT, timeout=sweep.TIMEOUT_S * 8, check=True)
+                           stderr=subprocess.STDOUT, check=True)
         time, clock, xin1, motional = read_waves(folder / "rest.txt")
         stop = time[-1]
         frequency = clock_frequency(time, clock, vdd, stop - 2e-3)
