@@ -27,6 +27,12 @@ MOS = [
     ("MNPD1", "n", "xout1", "en_b", "VSS", "VSS", 0.3, 0.5),
     ("MNPD2", "n", "xout2", "en_b", "VSS", "VSS", 0.3, 0.5),
 
+    # Hold both tail nodes at VSS when disabled, so that no node floats at
+    # the operating point. At VDD the core pFETs would fight MNPD1 and MNPD2
+    # with the inputs low (about 15 uA at typical 0.9 V).
+    ("MNTOFF", "n", "vtail", "en_b", "VSS", "VSS", 0.3, 0.5),
+    ("MNCTOFF", "n", "cmp_tail", "en_b", "VSS", "VSS", 0.3, 0.5),
+
     # enable inverter
     ("MPE", "p", "en_b", "EN", "VDD", "VDD", 0.3, 0.5),
     ("MNE", "n", "en_b", "EN", "VSS", "VSS", 0.15, 0.5),

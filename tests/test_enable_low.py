@@ -1,0 +1,95 @@
+# Operating point of xtal32k with EN low
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench_config  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+WORK = ROOT / "build" / "tests" / "enable_low"
+NETLIST = ROOT / "build" / "netlist" / "xtal32k.spice"
+HOLD_AT_VDD = ROOT / "tests" / "cases" / "tail_hold_at_vdd.patch"
+
+# With EN low the cell draws leakage only. No limit of the specification
+# covers this state yet, so the test holds the present figures with room to
+# spare (35.5 nA at fast_hot 1.0 V), well below the microamps of a node that fights a pull-down.
+LEAKAGE_A = 100e-9
+LOW_V = 10e-3
+NODES = ["xout1", "xout2", "xin1", "xin2", "clk", "xdut.vtail", "xdut.cmp_tail"]
+
+
+def netlist():
+    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return NETLIST
+
+
+def disabled_point(cell, corner, vdd, name):
+    """Return the supply current and node voltages of the cell with EN low, from Newton alone."""
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    header = bench_config.header_lines(bench_config.read_corners()[corner], vdd, KIT / "models")
+    deck = "\n".join(header + [
+        f".include {ROOT}/models/crystal.spice",
+        f".include {ROOT}/models/pin_load.spice",
+        f".include {cell}",
+        "Vsupply vdd 0 dc {vdd}",
+        "Ven en 0 dc 0",
+        "Vboost boost 0 dc 0",
+        "Cclk clk 0 20f",
+        "Xdut vdd 0 en boost clk xin1 xout1 xin2 xout2 xtal32k",
+        *[f"Xload_{pin} {pin} vdd 0 pin_load" for pin in ("xin1", "xout1", "xin2", "xout2")],
+        ".nodeset v(xin1)=0 v(xout1)=0 v(xin2)=0 v(xout2)=0",
+        ".control",
+        "op",
+        "print -i(vsupply) " + " ".join(f"v({node})" for node in NODES),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (folder / "deck.spice").write_text(deck)
+    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-1500:]
+    assert not re.search(r"singular matrix|gmin stepping|source stepping", log, re.IGNORECASE), log[-1500:]
+    values = {}
+    for name in ["-i(vsupply)"] + [f"v({node})" for node in NODES]:
+        match = re.search(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+        assert match, f"{name} not printed: {log[-800:]}"
+        values[name] = float(match.group(1))
+    return values["-i(vsupply)"], {node: values[f"v({node})"] for node in NODES}
+
+
+def test_every_node_is_held_and_only_leakage_flows_at_every_corner():
+    cell = netlist()
+    for corner in bench_config.read_corners():
+        for vdd in ("0.75", "1.0"):
+            current, levels = disabled_point(cell, corner, vdd, f"{corner}-{vdd}")
+            print(f"    {corner} {vdd} V: {current * 1e9:.3g} nA, vtail {levels['xdut.vtail'] * 1e3:.3g} mV, "
+                  f"cmp_tail {levels['xdut.cmp_tail'] * 1e3:.3g} mV")
+            assert current < LEAKAGE_A, f"{corner} {vdd} V: {current * 1e9:.4g} nA with EN low"
+            high = {node: level for node, level in levels.items() if abs(level) > LOW_V}
+            assert not high, f"{corner} {vdd} V: nodes not held at VSS: {high}"
+
+
+def test_tails_held_at_vdd_draw_more_than_leakage():
+    folder = WORK / "hold_at_vdd"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(netlist(), folder / "xtal32k.spice")
+    result = subprocess.run(["patch", "--fuzz=0", "-p1", "-i", str(HOLD_AT_VDD)], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    current, levels = disabled_point(folder / "xtal32k.spice", "typical", "1.0", "hold_at_vdd_run")
+    print(f"    tails held at VDD, typical 1.0 V: {current * 1e6:.3g} uA, xout1 {levels['xout1'] * 1e3:.3g} mV")
+    assert current > LEAKAGE_A
