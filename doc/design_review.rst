@@ -263,7 +263,7 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - The rcmode bench cannot run at slow_cold 0.75 V, where the EN-low operating point needs gmin stepping, and it reports rc_grows = 1 for the kick of the bias starting (vbp dips 56 mV, the output difference reaches 1.18 V and decays at about 3e5 /s).
      - low
      - Read the growth after the bias settles, and hold vtail and cmp_tail at VDD while EN is low.
-     - The stretch row ``rc_mode_from_enable``, the enable issue.
+     - Mended in the rcmode bench, which judges growth only after vbp has settled. The tails are held at VSS, not VDD, by MNTOFF and MNCTOFF, because at VDD the core pFETs drive against MNPD1 and MNPD2 with the inputs low: a copy held at VDD draws 20.4 uA with EN low at typical 1.0 V against 3.0 nA (``tests/test_enable_low.py``). The EN-low operating point at slow_cold 0.75 V is solved by Newton alone (``tests/test_benches.py``).
    * - 31
      - The nfet_widened fault leaves the operating-point current at fast_hot 1.0 V at 1.806 uA with a 50/1 um nFET, because the tail sets the current.
      - low

@@ -241,13 +241,14 @@ def test_rcmode_fails_on_a_transient_cut_short():
 
 
 def late_growth_text():
-    """Return a difference that rings down and then grows from 100 us, in ngspice's wrdata form."""
-    lines = [" time                difference         \n"]
+    """Return a difference that rings down and then grows from 100 us, with a settled bias, in ngspice's wrdata form."""
+    lines = [" time                difference          bias               \n"]
     for k in range(10001):
         time = k * 20e-9
         ring = 1e-4 * math.exp(-time / 20e-6) * math.cos(2 * math.pi * 50e3 * time)
         growth = min(1e-7 * math.exp(2e5 * max(time - 100e-6, 0.0)), 0.4)
-        lines.append(f" {time:.12e} {ring + growth: .12e} \n")
+        bias = 0.61 + 0.39 * math.exp(-time / 2e-6)
+        lines.append(f" {time:.12e} {ring + growth: .12e} {bias: .12e} \n")
     return "".join(lines)
 
 
@@ -259,6 +260,19 @@ def test_rcmode_mode_growing_after_the_cut_fails():
     for file_name in whole:
         result = post("rcmode", dict(whole, **{file_name: cut_rows(text)}), "rcmode_late_cut")
         fails_naming(result, file_name, f"{file_name} cut at 100 us")
+
+
+
+def test_rcmode_fails_without_the_bias_or_with_a_bias_that_never_settles():
+    text = late_growth_text()
+    rows = text.splitlines(True)
+    without = "".join(" ".join(line.split()[:2]) + "\n" for line in rows)
+    result = post("rcmode", {"rcmode_run.txt": without, "rcmode_boost.txt": text}, "rcmode_no_bias")
+    assert "bias" in fails_naming(result, "rcmode_run.txt", "no bias column")
+    drifting = [rows[0]] + [f" {line.split()[0]} {line.split()[1]} {0.5 + 1e3 * float(line.split()[0]): .12e} \n"
+                            for line in rows[1:]]
+    result = post("rcmode", {"rcmode_run.txt": text, "rcmode_boost.txt": "".join(drifting)}, "rcmode_drift")
+    assert "settles" in fails_naming(result, "rcmode_boost.txt", "bias drifting to the end")
 
 
 # steady

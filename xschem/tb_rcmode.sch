@@ -38,20 +38,22 @@ C {devices/code_shown.sym} 260 -300 0 0 {name=control only_toplevel=true value="
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(xout1) v(xout2)
+save v(xout1) v(xout2) v(xdut.vbp)
 
 * run mode, EN rising at 1 us
 tran 20n 200u 0 20n
-linearize v(xout1) v(xout2)
+linearize v(xout1) v(xout2) v(xdut.vbp)
 let difference = v(xout1) - v(xout2)
-wrdata rcmode_run.txt difference
+let bias = v(xdut.vbp)
+wrdata rcmode_run.txt difference bias
 
 * boost mode, BOOST at the supply from the start
 let boost_level = @vsupply[dc]
 alter @vboost[dc] = boost_level
 tran 20n 200u 0 20n
-linearize v(xout1) v(xout2)
+linearize v(xout1) v(xout2) v(xdut.vbp)
 let difference = v(xout1) - v(xout2)
-wrdata rcmode_boost.txt difference
+let bias = v(xdut.vbp)
+wrdata rcmode_boost.txt difference bias
 .endc
 "}
