@@ -45,6 +45,11 @@ characterise: layouts netlists
 	$(PYTHON) benches/study/extracted_resistors.py
 	$(PYTHON) benches/study/startup_ramp.py
 
+# Loop and modes benches at the crossings, outside CI
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
 # Table of results from the last sign-off report, kept with its input
 REPORT := build/signoff/xtal32k
 RESULTS_INPUT := tests/fixtures/signoff_report

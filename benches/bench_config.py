@@ -14,7 +14,15 @@ BENCHES = ("loop", "negres", "roots", "steady", "modes", "rcmode")
 
 # passive and bipolar sections default to the typical one, as in sign-off
 DEFAULT_SECTION = "typ"
-PROCESSES = ("tt", "ss", "ff")
+SECTIONS = ("typ", "bcs", "wcs")
+KIT = "ihp-sg13g2"
+
+# MOS corners of the kit's cornerMOSlv.lib and cornerMOShv.lib
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# The kit's cornerDIO.lib has only dio_tt, dio_ss and dio_ff, so the mixed
+# corners take dio_tt, as sign-off does.
+DIODE_SECTIONS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 
 class ConfigError(Exception):
@@ -31,15 +39,15 @@ def read_toml(path):
         raise ConfigError(f"{path}: {error}") from None
 
 
-def read_corners(config=CONFIG):
-    """Return {name: corner} from the configuration and every file it includes.
+def read_config(config=CONFIG):
+    """Return [(path, data)] of the configuration and every file it includes, in that order.
 
     Paths of included files are taken from the project's root, which is the
     folder above the configuration's own folder.
     """
     config = Path(config)
     root = config.resolve().parent.parent
-    corners = {}
+    files = []
     pending = [config]
     seen = set()
     while pending:
@@ -48,8 +56,18 @@ def read_corners(config=CONFIG):
             raise ConfigError(f"{path}: included twice")
         seen.add(path.resolve())
         data = read_toml(path)
+        if data.get("kit", KIT) != KIT:
+            raise ConfigError(f"{path}: kit {data['kit']!r}, the benches run only {KIT}")
         include = data.get("include", [])
         pending += [root / name for name in ([include] if isinstance(include, str) else include)]
+        files.append((path, data))
+    return files
+
+
+def read_corners(config=CONFIG):
+    """Return {name: corner} from the configuration and every file it includes."""
+    corners = {}
+    for path, data in read_config(config):
         for corner in data.get("corner", []):
             name = corner.get("name")
             if not name:
@@ -70,7 +88,13 @@ def check_corner(corner, path):
     temp = corner.get("temp")
     if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
         raise ConfigError(f"{path}: corner {name} has no numeric temp")
+    for kind in ("res", "cap", "hbt"):
+        section = corner.get(kind, DEFAULT_SECTION)
+        if section not in SECTIONS:
+            raise ConfigError(f"{path}: corner {name} has {kind} {section!r}, expected one of {', '.join(SECTIONS)}")
     params = corner.get("params", {})
+    if not isinstance(params, dict):
+        raise ConfigError(f"{path}: corner {name} has params that are not a table")
     for key, value in params.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ConfigError(f"{path}: corner {name} parameter {key} is not a number")
@@ -94,7 +118,7 @@ def header_lines(corner, vdd, models):
         f".lib {models}/cornerRES.lib res_{corner['res']}",
         f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
         f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['process']}",
+        f".lib {models}/cornerDIO.lib dio_{DIODE_SECTIONS[corner['process']]}",
         f".include {models}/sg13g2_bondpad.lib",
         ".option seed=1",
         f".temp {corner['temp']:g}",
@@ -227,16 +251,16 @@ def optional_figures(bench):
 
 
 def main(argv):
-    usage = ("usage: bench_config.py header CORNER VDD MODELS | corners | figures BENCH | optional BENCH"
-             " | settings DECK NAME...")
+    usage = ("usage: bench_config.py header CORNER VDD MODELS [CORNERS_FILE] | corners [CORNERS_FILE]"
+             " | figures BENCH | optional BENCH | settings DECK NAME...")
     try:
-        if len(argv) == 5 and argv[1] == "header":
-            corners = read_corners()
+        if len(argv) in (5, 6) and argv[1] == "header":
+            corners = read_corners(*argv[5:])
             if argv[2] not in corners:
                 raise ConfigError(f"unknown corner '{argv[2]}' ({', '.join(corners)})")
             print("\n".join(header_lines(corners[argv[2]], argv[3], argv[4])))
-        elif len(argv) == 2 and argv[1] == "corners":
-            print(" ".join(read_corners()))
+        elif len(argv) in (2, 3) and argv[1] == "corners":
+            print(" ".join(read_corners(*argv[2:])))
         elif len(argv) == 3 and argv[1] == "figures":
             print(" ".join(figures(argv[2])))
         elif len(argv) == 3 and argv[1] == "optional":

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 if [ $# -lt 3 ]; then
-    echo "usage: benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]" >&2
+    echo "usage: [RUN_DECK_CORNERS=FILE] benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]" >&2
     exit 2
 fi
 bench=$1
@@ -48,7 +48,16 @@ done
 config=$root/benches/bench_config.py
 figures=$(python3 "$config" figures "$bench") || fail "no figure list for bench '$bench'"
 optional=$(python3 "$config" optional "$bench") || fail "no figure list for bench '$bench'"
-header=$(python3 "$config" header "$corner" "$vdd" "$models") || fail "no header for corner '$corner'"
+
+# Take the corner from the locked limits, or from the file named in
+# RUN_DECK_CORNERS (the crossings of benches/crossings.toml, for example)
+corners=""
+if [ -n "${RUN_DECK_CORNERS:-}" ]; then
+    corners=$(realpath -m "$RUN_DECK_CORNERS")
+    [ -f "$corners" ] || fail "no corners file $corners"
+fi
+header=$(python3 "$config" header "$corner" "$vdd" "$models" ${corners:+"$corners"}) ||
+    fail "no header for corner '$corner'${corners:+ in $corners}"
 
 # Netlist the testbench when it is missing or older than its schematic. A
 # study may name a variant of the bench's deck in RUN_DECK_TESTBENCH instead;

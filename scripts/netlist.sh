@@ -19,13 +19,18 @@ case $name in tb_*) subckt=0 ;; esac
 
 # xschem may exit without a netlist when HOME has no .xschem
 mkdir -p "${HOME:?}/.xschem" "$out" "$rundir"
-rm -f "$out/$name.spice"
+rm -f "$rundir/$name.spice"
 cd "$rundir"
 echo "xschem: netlisting $name"
 PDK=ihp-sg13g2 xschem --rcfile "$rcfile" -n -s -q -x \
     --tcl "set undo_type memory; set top_is_subckt $subckt" \
-    -o "$out" "$root/xschem/$name.sch" </dev/null >"$rundir/xschem.log" 2>&1
-if [ ! -s "$out/$name.spice" ]; then
+    -o "$rundir" "$root/xschem/$name.sch" </dev/null >"$rundir/xschem.log" 2>&1
+if [ ! -s "$rundir/$name.spice" ]; then
+    rm -f "$out/$name.spice"
     echo "xschem: no netlist for $name, see $rundir/xschem.log" >&2
     exit 1
 fi
+
+# Replace the netlist in one step, so that a bench running beside never reads half of it
+mv -f "$rundir/$name.spice" "$out/$name.spice.new"
+mv -f "$out/$name.spice.new" "$out/$name.spice"

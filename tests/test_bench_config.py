@@ -110,3 +110,64 @@ def test_every_row_figure_is_printed_by_its_bench():
             assert figure in printed, f"{row['name']}: {bench} does not print {figure}"
             checked += 1
     assert checked >= 4, f"only {checked} rows on the small-signal benches"
+
+
+def test_mixed_corners_take_their_mos_sections_and_the_typical_diodes():
+    limits = LIMITS + "".join(f"""
+[[corner]]
+name = "{process}_hot"
+process = "{process}"
+temp = 85
+params = {{xtal_esr = 50e3}}
+""" for process in ("sf", "fs"))
+    corners = bench_config.read_corners(project("mixed", limits))
+    for process in ("sf", "fs"):
+        lines = bench_config.header_lines(corners[f"{process}_hot"], "1.0", "MODELS")
+        assert f".lib MODELS/cornerMOSlv.lib mos_{process}" in lines, lines
+        assert f".lib MODELS/cornerMOShv.lib mos_{process}" in lines, lines
+        assert ".lib MODELS/cornerDIO.lib dio_tt" in lines, lines
+        print(f"    {process}: mos_{process}, dio_tt")
+
+
+def test_a_process_that_the_kit_lacks_is_refused():
+    for process in ("xx", "SF", "s"):
+        message = expect_error(bench_config.read_corners, project("xx", LIMITS.replace('process = "tt"', f'process = "{process}"')))
+        assert "typical" in message and repr(process) in message, message
+        print(f"    {process}: {message}")
+
+
+def test_another_kit_and_unknown_sections_are_refused():
+    message = expect_error(bench_config.read_corners, project("nokit", LIMITS.replace('kit = "ihp-sg13g2"', 'kit = "nokit"')))
+    assert "nokit" in message
+    expect_error(bench_config.read_corners, project("res", LIMITS.replace('res = "wcs"', 'res = "worst"')))
+    expect_error(bench_config.read_corners, project("cap", LIMITS.replace('cap = "wcs"', 'cap = "bcs_mismatch"')))
+
+
+def test_processes_are_the_mos_corners_of_the_kit():
+    import os
+    import re
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    section = re.compile(r"^\.lib\s+(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        names = section.findall((models / library).read_text())
+        corners = sorted(name[4:] for name in names if re.fullmatch(r"mos_[a-z]{2}", name))
+        assert corners == sorted(bench_config.PROCESSES), (library, corners)
+    names = section.findall((models / "cornerDIO.lib").read_text())
+    for process, diode in bench_config.DIODE_SECTIONS.items():
+        assert f"dio_{diode}" in names, (process, names)
+    print(f"    {', '.join(bench_config.PROCESSES)} in both MOS libraries")
+
+
+def test_command_line_reads_a_corners_file():
+    script = str(ROOT / "benches" / "bench_config.py")
+    crossings = str(ROOT / "benches" / "crossings.toml")
+    result = subprocess.run([sys.executable, script, "header", "sf_cold", "0.75", "MODELS", crossings],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and ".lib MODELS/cornerMOSlv.lib mos_sf\n" in result.stdout, result
+    result = subprocess.run([sys.executable, script, "header", "typical", "0.75", "MODELS", crossings],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "unknown corner 'typical'" in result.stderr and not result.stdout, result
+    result = subprocess.run([sys.executable, script, "header", "sf_cold", "0.75", "MODELS", crossings + ".absent"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "file not found" in result.stderr, result

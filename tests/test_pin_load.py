@@ -151,7 +151,7 @@ def comparison_deck(corner):
     lines = [
         f"* pin load diodes against the kit cells at {corner['name']}",
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['process']}",
+        f".lib {models}/cornerDIO.lib dio_{bench_config.DIODE_SECTIONS[corner['process']]}",
         f".include {cells}",
         f".include {PIN_LOAD}",
         f".temp {corner['temp']:g}",

@@ -44,7 +44,7 @@ The sign-off writes its report to `build/signoff/xtal32k/`.
 
 `make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
 
-Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`, and the start-up of the reference from a supply ramp in `benches/study/startup_ramp.py`). `benches/study/bias.py` prints the current of each branch, the tail headroom and the loop gain of the schematic and of variants at every corner.
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`, and the start-up of the reference from a supply ramp in `benches/study/startup_ramp.py`). `make crossings` runs the loop bench and the modes bench at 0.5 pF, 1 pF and 2 pF of board at every crossing of process, temperature, supply and res/cap listed in `benches/crossings.toml`, on at most three workers. It prints a table of every figure against the rows loop_gain, crystal_growth_board and rc_modes_decay, and fails when a row is missed or a run fails. `benches/study/bias.py` prints the current of each branch, the tail headroom and the loop gain of the schematic and of variants at every corner.
 
 ## Corners
 
@@ -137,7 +137,7 @@ The stated crystal and pin load are `models/crystal.spice` and `models/pin_load.
 
 ## Testbenches
 
-Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. Each `NAME=VALUE` is written as a `.param` after the models and the deck, as sign-off does, so it overrides their defaults (for example `xtal_c0=1.1p` for a crystal of your own, or `board=2p`). A setting that no expression of the deck reaches, such as a misspelt name or a parameter of one subcircuit, is refused before ngspice starts. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails. Set `RUN_DECK_TESTBENCH` to the path of a variant of the bench's deck to run that variant with the bench's post script, as `benches/study/steady_boards.py` does.
+Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngspice deck. Sign-off runs these decks as they are at every corner. You can run one outside sign-off with `benches/run_deck.sh BENCH CORNER VDD [NETLIST] [NAME=VALUE ...]`, which writes the same header of models, temperature and parameters that sign-off supplies, from the corners of the locked limits. Each `NAME=VALUE` is written as a `.param` after the models and the deck, as sign-off does, so it overrides their defaults (for example `xtal_c0=1.1p` for a crystal of your own, or `board=2p`). A setting that no expression of the deck reaches, such as a misspelt name or a parameter of one subcircuit, is refused before ngspice starts. It fails, and prints no figure, when ngspice needs gmin or source stepping for an operating point or when the post script of the bench fails. Set `RUN_DECK_CORNERS` to a file of `[[corner]]` tables in the same form, such as `benches/crossings.toml`, to run at a corner of that file instead. Every process of the kit's MOS libraries is accepted (tt, ss, ff, sf and fs), and sf and fs take the typical diode section, because the kit has none of their own. Set `RUN_DECK_TESTBENCH` to the path of a variant of the bench's deck to run that variant with the bench's post script, as `benches/study/steady_boards.py` does.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
