@@ -19,7 +19,7 @@ HOLD_AT_VDD = ROOT / "tests" / "cases" / "tail_hold_at_vdd.patch"
 
 # With EN low the cell draws leakage only. No limit of the specification
 # covers this state yet, so the test holds the present figures with room to
-# spare (35.5 nA at fast_hot 1.0 V), well below the microamps of a node that fights a pull-down.
+# spare (35.2 nA at fast_hot 1.0 V), well below the microamps of a node that fights a pull-down.
 LEAKAGE_A = 100e-9
 LOW_V = 10e-3
 NODES = ["xout1", "xout2", "xin1", "xin2", "clk", "xdut.vtail", "xdut.cmp_tail"]

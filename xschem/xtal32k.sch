@@ -111,7 +111,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l30 sig_type=std_logic lab=xout2}
 C {lab_pin.sym} 1700 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNTOFF
-l=0.5u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -123,7 +123,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l34 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 20 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 200 0 0 {name=MNCTOFF
-l=0.5u
+l=0.13u
 w=0.3u
 ng=1
 m=1

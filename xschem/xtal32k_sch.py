@@ -29,9 +29,11 @@ MOS = [
 
     # Hold both tail nodes at VSS when disabled, so that no node floats at
     # the operating point. At VDD the core pFETs would fight MNPD1 and MNPD2
-    # with the inputs low (about 15 uA at typical 0.9 V).
-    ("MNTOFF", "n", "vtail", "en_b", "VSS", "VSS", 0.3, 0.5),
-    ("MNCTOFF", "n", "cmp_tail", "en_b", "VSS", "VSS", 0.3, 0.5),
+    # with the inputs low (about 15 uA at typical 0.9 V). The holds are of
+    # minimum length, because at 0.5 um the one on vtail lowered the loop gain
+    # at fast_hot 0.75 V from 3.104 to 3.094, and at 0.13 um only to 3.103.
+    ("MNTOFF", "n", "vtail", "en_b", "VSS", "VSS", 0.3, 0.13),
+    ("MNCTOFF", "n", "cmp_tail", "en_b", "VSS", "VSS", 0.3, 0.13),
 
     # enable inverter
     ("MPE", "p", "en_b", "EN", "VDD", "VDD", 0.3, 0.5),

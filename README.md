@@ -129,7 +129,7 @@ The schematic `xschem/xtal32k.sch` is written by `xschem/xtal32k_sch.py` from it
 | xin1, xout1 | analog | input and output of inverter 1 |
 | xin2, xout2 | analog | input and output of inverter 2 |
 
-Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 80/1 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST closes an nFET switch that puts a second output load of 900 kΩ in parallel. It adds no current and, on this core, slows the growth of the crystal mode, which is why the boost is still to be redesigned. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.06 nA at slow_cold 0.75 V to 35.5 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
+Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 80/1 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST closes an nFET switch that puts a second output load of 900 kΩ in parallel. It adds no current and, on this core, slows the growth of the crystal mode, which is why the boost is still to be redesigned. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.06 nA at slow_cold 0.75 V to 35.2 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
