@@ -295,7 +295,7 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - The kit's mismatch breaks loop_gain at fast_hot 0.75 V. Six of 20 samples fall below 3, the least 2.755 (seed 8), against 3.10 nominal. Across the samples the gain rises about 3 per uA of supply current, so 2 sigma of gain margin needs about 80 nA more current where finding 32 has 25 nA to spare.
      - high
      - As for finding 32. With this spread no tail ratio of this bias meets both rows.
-     - ``tests/test_bias_review.py``, seed 8 at fast_hot 0.75 V, a listed miss.
+     - ``tests/test_bias_review.py``, 20 samples at fast_hot 0.75 V, a listed miss. Since the tail holds were added (finding 30) the seeds draw other samples: the least is 2.857 (seed 15), with 5 of 20 below 3.
    * - 34
      - The start-up device MST3 leaks into vbp while the reference runs: 3.1 nA at fast_hot 1.0 V against 0.04 nA at typical. Moving its drain to VDD lowers the tail from 1.329 uA to 1.166 uA, so about 12 % of the current at fast_hot comes from this leakage and not from the constant-gm loop. With MST3 at 0.15/16 um the tail needs 165/4 um for a gain of 3.16 at fast_hot 0.75 V, and the headroom at slow_cold 0.75 V falls to 99.6 mV (``benches/study/bias.py``).
      - high

@@ -72,12 +72,19 @@ print leak
     assert leak < 0.1e-9, f"MST3 carries {leak * 1e9:.2f} nA into vbp at fast_hot 1.0 V"
 
 
-def test_loop_gain_holds_at_fast_hot_in_the_kit_mismatch_sample_of_seed_8():
+def test_loop_gain_holds_at_fast_hot_in_20_kit_mismatch_samples():
+    # The sample that a seed draws moves whenever a device is added to the
+    # cell, so the finding is held over the 20 seeds of the locked mismatch row.
     netlists()
-    deck = fast_hot_header(0.75, mos="ff_mismatch", seed=8) + "* " + (ROOT / "build/netlist/tb_loop.spice").read_text()
-    folder, _ = run("loop_mismatch_seed8", deck)
-    result = subprocess.run(["python3", str(ROOT / "benches" / "loop.py")], cwd=folder, capture_output=True,
-                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    assert result.returncode == 0, result.stderr
-    gain = float(re.search(r"^gain_fs = (\S+)", result.stdout, re.MULTILINE).group(1))
-    assert gain >= 3, f"gain_fs {gain:.3f} at fast_hot 0.75 V, seed 8"
+    gains = {}
+    for seed in range(1, 21):
+        deck = fast_hot_header(0.75, mos="ff_mismatch", seed=seed) + "* " + (ROOT / "build/netlist/tb_loop.spice").read_text()
+        folder, _ = run(f"loop_mismatch_seed{seed}", deck)
+        result = subprocess.run(["python3", str(ROOT / "benches" / "loop.py")], cwd=folder, capture_output=True,
+                                text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+        assert result.returncode == 0, result.stderr
+        gains[seed] = float(re.search(r"^gain_fs = (\S+)", result.stdout, re.MULTILINE).group(1))
+    least = min(gains, key=gains.get)
+    print(f"    fast_hot 0.75 V over 20 seeds: least gain_fs {gains[least]:.3f} (seed {least}), "
+          f"{sum(gain < 3 for gain in gains.values())} below 3")
+    assert gains[least] >= 3, f"gain_fs {gains[least]:.3f} at fast_hot 0.75 V, seed {least}"
