@@ -323,3 +323,40 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - ``todo:view:datasheet`` and ``todo:run:crossings``.
 
 The review found sound: the steady bench at fast_hot 1.0 V and 0.75 V (1.475 uA and 1.355 uA, duty 44.85 % and 46.42 %), the duty cycle in the mismatch samples and at the ss crossing (45.2 % to 48.7 %), the headroom of 104.2 mV at slow_cold 0.75 V, the start of the reference from supply ramps of 1 us, 10 us, 200 us and 5 ms at the locked points, from EN rising on a steady supply (9 us to 24 us) and after EN low for 2 us, the operating point from three other guesses (reference off, start node high, reference overdriven), each of which converged to the drawn state, and the loop gain at six other crossings at 0.75 V (3.09 to 3.53).
+
+Review of the tail holds
+------------------------
+
+The holds of vtail and cmp_tail at VSS while EN is low (MNTOFF and MNCTOFF, finding 30) were reviewed by working concrete cases on copies of the schematic's netlist at the locked corners and at six crossings: operating points with EN low and high, with and without the holds, EN rising on a steady supply, EN falling while the loop runs at its steady amplitude, and a 1 us EN-low pulse. The review ran the loop, steady and rcmode benches. It did not run mismatch samples, BOOST, supply ramps or any extracted netlist. The review saw the holds at 0.3/0.5 um. They were then drawn at 0.3/0.13 um, and the figures of that size are given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Held by
+   * - 39
+     - With EN high, MNTOFF leaks 3.16 nA out of the 1.253 uA tail at fast_hot 0.75 V, and the loop gain falls from 3.1039 to 3.0936, a tenth of its margin.
+     - medium
+     - Drop MNTOFF, or draw it as a thick-oxide device.
+     - Mended by the minimum length: at 0.3/0.13 um the loop gain at fast_hot 0.75 V is 3.1031 against 3.1039 without the holds, which ``tests/test_enable_low.py`` holds within 0.1 %.
+   * - 40
+     - With EN high, MNCTOFF leaks 3.48 nA out of the 37.7 nA comparator tail at fast_hot 1.0 V. The steady current rises by 1.3 nA and the duty falls from 44.85 % to 44.36 %.
+     - low
+     - Drop MNCTOFF, or draw it as a thick-oxide device.
+     - Mended by the minimum length: 1.475283 uA and 44.82 % at fast_hot 1.0 V in ``make``, against 1.475205 uA and 44.85 % without the holds.
+   * - 41
+     - Without the holds the tails are not floating. They sit at 9.2 mV to 88 mV (vtail) and 87 mV to 209 mV (cmp_tail) with EN low, set by leakage, and Newton solves every EN-low operating point without them. The holds buy levels below 0.1 mV and a fast discharge when EN falls (vtail below 10 mV in 28 ns to 60 ns, against 123 mV still 100 us after the edge without them), and their cost in run mode is findings 39 and 40.
+     - low
+     - State what the holds buy and cost, and test the run-mode cost.
+     - This table, and ``tests/test_enable_low.py``, which also holds the EN-low current below 45 nA against 35.2 nA at fast_hot 1.0 V.
+   * - 42
+     - EN rising at fast_hot 1.0 V with the trapezoidal rule reads the supply current 105 us after the edge as 1.525 uA at a 20 ns step and 1.406 uA at 5 ns, against 1.434 uA with gear, which matches the operating point. The error decays over milliseconds, with and without the holds.
+     - medium
+     - Use gear in transients of an EN edge, or read currents from an operating point, and test the bench against it.
+     - ``todo:bench:enable``.
+
+The review found sound, with its numbers: every node within 0.1 mV of VSS with EN low at the three corners and both supplies, an EN-low current of 0.062 nA (slow_cold 0.75 V) to 35.5 nA (fast_hot 1.0 V), the running operating point within 0.2 nA of the cell without holds at the corners and six crossings, the start of the reference and the core from EN rising (vtail within 5 mV in 17 us at slow_cold 0.75 V and 29 us at fast_hot 1.0 V), EN falling at four phases of the cycle without a forward-biased well junction or a CLK edge, and a 1 us EN-low pulse after which the amplitude was the same.

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bench_config  # noqa: E402
+import spice_output  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 WORK = ROOT / "build" / "tests" / "enable_low"
@@ -18,9 +19,10 @@ NETLIST = ROOT / "build" / "netlist" / "xtal32k.spice"
 HOLD_AT_VDD = ROOT / "tests" / "cases" / "tail_hold_at_vdd.patch"
 
 # With EN low the cell draws leakage only. No limit of the specification
-# covers this state yet, so the test holds the present figures with room to
-# spare (35.2 nA at fast_hot 1.0 V), well below the microamps of a node that fights a pull-down.
-LEAKAGE_A = 100e-9
+# covers this state yet, so the test holds the present figure (35.2 nA at
+# fast_hot 1.0 V) with a quarter to spare, far below the microamps of a node
+# that fights a pull-down.
+LEAKAGE_A = 45e-9
 LOW_V = 10e-3
 NODES = ["xout1", "xout2", "xin1", "xin2", "clk", "xdut.vtail", "xdut.cmp_tail"]
 
@@ -93,3 +95,26 @@ def test_tails_held_at_vdd_draw_more_than_leakage():
     current, levels = disabled_point(folder / "xtal32k.spice", "typical", "1.0", "hold_at_vdd_run")
     print(f"    tails held at VDD, typical 1.0 V: {current * 1e6:.3g} uA, xout1 {levels['xout1'] * 1e3:.3g} mV")
     assert current > LEAKAGE_A
+
+
+def loop_gain(cell):
+    result = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), "loop", "fast_hot", "0.75", str(cell)],
+                            capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stderr[-1500:]
+    return spice_output.read_figures(result.stdout, ["gain_fs"])["gain_fs"]
+
+
+def test_the_holds_leave_the_loop_gain_at_fast_hot():
+    # The holds leak out of the tails while the cell runs, and at fast_hot
+    # 0.75 V the loop gain has the least margin
+    folder = WORK / "without_holds"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    lines = netlist().read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(("XMNTOFF ", "XMNCTOFF "))]
+    assert len(lines) - len(kept) == 2, "the netlist no longer holds MNTOFF and MNCTOFF"
+    (folder / "xtal32k_without_holds.spice").write_text("\n".join(kept) + "\n")
+    drawn = loop_gain(NETLIST)
+    bare = loop_gain(folder / "xtal32k_without_holds.spice")
+    print(f"    fast_hot 0.75 V: gain_fs {drawn:.4f} with the holds, {bare:.4f} without")
+    assert abs(drawn / bare - 1) < 1e-3
