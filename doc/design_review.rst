@@ -156,7 +156,7 @@ The study changed the architecture in three places: the run-mode bias became a s
      - The tail mirror MPT and the comparator tail MPCT leave saturation at slow_cold 0.75 V, with 67 mV of source-drain voltage against 86 mV needed, so the run current is 20 % below the mirror ratio there and moves 12 % with the supply.
      - low
      - The reference and tail pFETs were made four times wider at the same length, and MPT is drawn in four fingers. MPT now has 61 mV against 81 mV and gives 11 % below the ratio. No row fails, and the loop gain at slow_cold 0.75 V is 13.2.
-     - ``python3 benches/study/sweep.py current`` and the loop bench at slow_cold. Partly open.
+     - The current sweep of the former study runner, since removed with the former designs, and the loop bench at slow_cold. Partly open.
    * - 24
      - The start-up pull-up MST1 never turns off. It drew 27 nA at slow_cold 0.75 V and 86 nA to 92 nA at 1.0 V, up to a fifth of the cell's current, and at fast_hot MST3 leaks 3 nA into the reference, about 6 % of its current.
      - low
@@ -208,7 +208,7 @@ The architecture was reviewed twice more, after the section on the modes of the 
      - The CI budget used the simulation rate of the bare deck. At the 10 ns step the schematic runs about 25 times slower, so long steady runs at every point would not fit in 60 minutes.
      - high
      - The CI forms are kept short. The steady bench searches the steady amplitude with short coarse runs, skips the long run where there is none, and measures 102 cycles after a settling of 40. The long runs go to ``make characterise``, and the CI time is stated at every landing.
-     - The CI time of the landing that adds the steady bench, in the study's section on the steady state.
+     - The CI time of each landing, stated in its closing note.
    * - 22
      - Differential loads in rhigh change 2.2 times over the corners, so no bias meets loop_gain and supply_current at fast_hot.
      - high

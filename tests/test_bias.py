@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "study"))
 
 import bias  # noqa: E402
-from sweep import StudyError  # noqa: E402
+from study_runner import StudyError  # noqa: E402
 
 CELL = """.subckt xtal32k VDD VSS EN
 XMPT vtail vbp VDD VDD sg13_lv_pmos w=160u l=4u ng=16 m=1

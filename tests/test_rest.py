@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "study"))
 
 import rest  # noqa: E402
-from sweep import StudyError  # noqa: E402
+from study_runner import StudyError  # noqa: E402
 
 
 def expect_error(function, *arguments):
@@ -94,5 +94,18 @@ def test_read_waves_of_a_good_file():
         assert len(time) == 200 and clock[0] == 0.5 and xin1[0] == 0.2 and motional[0] == 1e-9
 
 
-def test_variants_need_the_feedback_legs():
+def feedback(leg_um, legs=8):
+    return "".join(f"XRF{k} a{k} b{k} VSS rhigh w=0.5u l={leg_um:g}u m=1 b=0\n" for k in range(legs))
+
+
+def test_variants_scale_every_feedback_leg():
+    cells = dict(rest.variants(feedback(1235)))
+    assert cells["drawn"] == feedback(1235)
+    assert cells["Rf 4 MOhm"] == feedback(308.75) and cells["Rf 64 MOhm"] == feedback(4940)
+
+
+def test_variants_need_every_feedback_leg():
     expect_error(rest.variants, "XRDA xout1 xout2 VSS rhigh w=0.5u l=1352u m=1 b=0\n")
+    expect_error(rest.variants, feedback(1235, 7))
+    expect_error(rest.variants, feedback(1235, 9))
+    expect_error(rest.variants, feedback(1353))

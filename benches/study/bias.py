@@ -17,10 +17,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import sweep  # noqa: E402
-from sweep import OUT, StudyError, read_figures  # noqa: E402
+import study_runner  # noqa: E402
+from study_runner import OUT, StudyError, read_figures  # noqa: E402
 
-BASE = sweep.BASE_NETLIST
+BASE = study_runner.BASE_NETLIST
 POINTS = [(corner, vdd) for corner in ("typical", "slow_cold", "fast_hot") for vdd in (0.75, 1.0)]
 
 # Branch currents read at the operating point, each the drain current of one
@@ -48,12 +48,14 @@ VARIANTS = {
     "mst3_16_t180": {"MST3": (0.15, 16, None), "MPT": (180, 4, None)},
     # the nfet_widened fault: one core nFET ten times as wide
     "nfet_widened": {"MN1": (50, 1, None)},
+    # without the pull-downs that hold vtail and cmp_tail while EN is low
+    "no_tail_hold": {"=MNTOFF": "", "=MNCTOFF": ""},
 }
 
 
 def resize(text, name, width=None, length=None, fingers=None):
     """Return text with instance X<name> given a new w, l or ng."""
-    _, line = sweep.device_line(text, name)
+    _, line = study_runner.device_line(text, name)
     fields = []
     for field in line.split():
         if field.startswith("w=") and width is not None:
@@ -63,7 +65,7 @@ def resize(text, name, width=None, length=None, fingers=None):
         elif field.startswith("ng=") and fingers is not None:
             field = f"ng={fingers}"
         fields.append(field)
-    return sweep.replace_device(text, name, " ".join(fields))
+    return study_runner.replace_device(text, name, " ".join(fields))
 
 
 def variant_text(base, changes):
@@ -75,7 +77,7 @@ def variant_text(base, changes):
         elif name == "+":
             text = text.replace("\n.ends", "\n" + "\n".join(change) + "\n.ends", 1)
         elif name.startswith("="):
-            text = sweep.replace_device(text, name[1:], change)
+            text = study_runner.replace_device(text, name[1:], change)
         else:
             text = resize(text, name, *change)
     return text
@@ -83,7 +85,7 @@ def variant_text(base, changes):
 
 def op_deck(corner, vdd, netlist):
     reads = "\n".join(f"let {name} = @n.xdut.{path}[ids]" for name, path in BRANCHES.items())
-    return sweep.deck_header("bias operating point", corner, vdd, netlist) + f"""Xload_xin1 xin1 vdd 0 pin_load
+    return study_runner.deck_header("bias operating point", corner, vdd, netlist) + f"""Xload_xin1 xin1 vdd 0 pin_load
 Xload_xout1 xout1 vdd 0 pin_load
 Xload_xin2 xin2 vdd 0 pin_load
 Xload_xout2 xout2 vdd 0 pin_load
@@ -105,8 +107,8 @@ print {' '.join(OP_NAMES)}
 
 def run_op(corner, vdd, netlist):
     folder = OUT / "bias" / f"{netlist.stem}-{corner}-{vdd}"
-    code, text = sweep.run_ngspice(folder, op_deck(corner, vdd, netlist))
-    if code != 0 or re.search(r"error|singular matrix|stepping failed|transient op", text, re.IGNORECASE):
+    code, text = study_runner.run_ngspice(folder, op_deck(corner, vdd, netlist))
+    if code != 0 or re.search(r"error|singular matrix|gmin stepping|source stepping|stepping failed|transient op", text, re.IGNORECASE):
         raise StudyError(f"op failed, see {folder / 'ngspice.log'}")
     row = read_figures(folder / "ngspice.log", OP_NAMES)
     for name in BRANCHES:
@@ -124,7 +126,7 @@ def run_point(case):
     except StudyError as failure:
         row["error"] = str(failure)
     if with_loop:
-        loop = sweep.run_bench("loop", corner, vdd, netlist)
+        loop = study_runner.run_bench("loop", corner, vdd, netlist)
         if loop.get("error"):
             row["error"] += f" loop: {loop['error']}"
         row.update({key: value for key, value in loop.items() if key != "error"})
@@ -150,7 +152,7 @@ def main():
     netlists = {}
     try:
         for name in names:
-            netlists[name] = sweep.write_netlist(f"bias_{name}", variant_text(base, VARIANTS[name]))
+            netlists[name] = study_runner.write_netlist(f"bias_{name}", variant_text(base, VARIANTS[name]))
     except StudyError as failure:
         print(f"bias: {failure}", file=sys.stderr)
         return 1

@@ -11,19 +11,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import sweep  # noqa: E402
-from sweep import FIGURES, OUT, ROOT, StudyError  # noqa: E402
+import study_runner  # noqa: E402
+from study_runner import FIGURES, OUT, ROOT, StudyError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "xschem"))
+import xtal32k_sch  # noqa: E402
 
 BASE_NETLIST = ROOT / "build/netlist/xtal32k.spice"
 WORKERS = 2
 
 POINTS = [(corner, vdd) for corner in ("typical", "slow_cold", "fast_hot") for vdd in (0.75, 1.0)]
 BOARDS = ["0.5p", "1p", "2p"]
-# tail fingers of 10 um; the drawn tail has 16
-TAIL_FINGERS = [6, 8, 11, 13, 16, 19, 22, 26, 32]
+
+
+def drawn_tail(mos=xtal32k_sch.MOS, fingers=xtal32k_sch.FINGERS):
+    """Return the finger count and the finger width in um of the tail MPT in the schematic's device table."""
+    rows = [row for row in mos if row[0] == "MPT"]
+    if len(rows) != 1:
+        raise StudyError(f"the device table has {len(rows)} rows for MPT, expected 1")
+    count = fingers.get("MPT")
+    if not isinstance(count, int) or count < 1:
+        raise StudyError(f"the device table gives MPT no finger count ({count!r})")
+    width = rows[0][6]
+    if not width > 0:
+        raise StudyError(f"MPT has a width of {width!r} um")
+    return count, width / count
+
+
+# The map's tail axis counts fingers of the drawn finger width, so that its
+# drawn case is the schematic's tail itself.
+DRAWN_FINGERS, FINGER_UM = drawn_tail()
+TAIL_FINGERS = [6, 8, 11, 13, 16, 18, 20, 22, 24, 26, 29, 32]
 
 # the drawn run point: input load, output load (ohm, None for open) and damping (pF)
-NOMINAL = {"rin": 600e3, "rout": 300e3, "cd": 0.6}
+NOMINAL = {"rin": xtal32k_sch.INPUT_LOAD_LEGS * xtal32k_sch.LOAD_LEG_OHM,
+           "rout": xtal32k_sch.OUTPUT_LOAD_LEGS * xtal32k_sch.LOAD_LEG_OHM, "cd": 0.6}
 # one factor at a time around the drawn point
 FACTORS = [
     {},
@@ -33,7 +55,7 @@ FACTORS = [
 ]
 
 # drawn values of the legs that the variants scale
-LOAD_LEG_OHM = 150e3
+LOAD_LEG_OHM = xtal32k_sch.LOAD_LEG_OHM
 CMIM_AREA_FF_UM2 = 1.5
 CMIM_EDGE_FF_UM = 0.04
 
@@ -52,12 +74,12 @@ def scale_load(text, prefix, ohm):
         raise StudyError(f"base netlist has no legs X{prefix}0 ...")
     if ohm is None:
         for name in names:
-            text = sweep.replace_device(text, name, "")
+            text = study_runner.replace_device(text, name, "")
         return text
     for name in names:
-        _, line = sweep.device_line(text, name)
+        _, line = study_runner.device_line(text, name)
         length = float(next(f for f in line.split() if f.startswith("l="))[2:-1])
-        text = sweep.resize_device(text, name, 0.5, f"{length * ohm / (LOAD_LEG_OHM * len(names)):.4g}")
+        text = study_runner.resize_device(text, name, 0.5, f"{length * ohm / (LOAD_LEG_OHM * len(names)):.4g}")
     return text
 
 
@@ -72,25 +94,25 @@ def cmim_side_um(cap_pf):
 def scale_damping(text, cap_pf):
     for name in ("CD1", "CD2"):
         if cap_pf == 0:
-            text = sweep.replace_device(text, name, "")
+            text = study_runner.replace_device(text, name, "")
             continue
         side = f"{cmim_side_um(cap_pf):.4g}"
-        _, line = sweep.device_line(text, name)
+        _, line = study_runner.device_line(text, name)
         fields = [f"w={side}u" if f.startswith("w=") else f"l={side}u" if f.startswith("l=") else f
                   for f in line.split()]
-        text = sweep.replace_device(text, name, " ".join(fields))
+        text = study_runner.replace_device(text, name, " ".join(fields))
     return text
 
 
 def tail_fingers(text, fingers):
-    """Give the tail device `fingers` fingers of 10 um, so that it mirrors that many times the reference."""
-    _, line = sweep.device_line(text, "MPT")
+    """Give the tail device `fingers` fingers of the drawn finger width."""
+    _, line = study_runner.device_line(text, "MPT")
     fields = line.split()
     if not any(f.startswith("ng=") for f in fields):
         raise StudyError(f"tail line '{line}' has no finger count")
-    fields = [f"w={10 * fingers}u" if f.startswith("w=") else f"ng={fingers}" if f.startswith("ng=") else f
+    fields = [f"w={FINGER_UM * fingers:g}u" if f.startswith("w=") else f"ng={fingers}" if f.startswith("ng=") else f
               for f in fields]
-    return sweep.replace_device(text, "MPT", " ".join(fields))
+    return study_runner.replace_device(text, "MPT", " ".join(fields))
 
 
 def variant(base, fingers, rin, rout, cd):
@@ -107,7 +129,7 @@ def case_name(fingers, rin, rout, cd):
 
 
 def op_deck(corner, vdd, netlist):
-    return sweep.deck_header("operating point", corner, vdd, netlist) + """Xload_xin1 xin1 vdd 0 pin_load
+    return study_runner.deck_header("operating point", corner, vdd, netlist) + """Xload_xin1 xin1 vdd 0 pin_load
 Xload_xout1 xout1 vdd 0 pin_load
 Xload_xin2 xin2 vdd 0 pin_load
 Xload_xout2 xout2 vdd 0 pin_load
@@ -126,10 +148,10 @@ print idd core head gm gds
 
 def run_op(corner, vdd, netlist):
     folder = OUT / "map_op" / f"{netlist.stem}-{corner}-{vdd}"
-    code, text = sweep.run_ngspice(folder, op_deck(corner, vdd, netlist))
+    code, text = study_runner.run_ngspice(folder, op_deck(corner, vdd, netlist))
     if code != 0 or any(word in text.lower() for word in ("error", "singular matrix", "stepping")):
         raise StudyError(f"op failed, see {folder / 'ngspice.log'}")
-    return sweep.read_figures(folder / "ngspice.log", OP_FIGURES)
+    return study_runner.read_figures(folder / "ngspice.log", OP_FIGURES)
 
 
 def run_bench(bench, corner, vdd, netlist, board=None):
@@ -141,7 +163,7 @@ def run_bench(bench, corner, vdd, netlist, board=None):
     if result.returncode != 0:
         lines = [line for line in result.stderr.strip().splitlines() if line.startswith("run_deck:")]
         raise StudyError(f"{bench} {board or ''}: {lines[-1] if lines else 'run_deck failed'}")
-    return sweep.read_figures(folder / "post.log", FIGURES[bench])
+    return study_runner.read_figures(folder / "post.log", FIGURES[bench])
 
 
 def run_case(case):
@@ -167,7 +189,7 @@ def cases(base, tails, factors):
         settings = dict(NOMINAL, **change)
         for tail in tails:
             name = case_name(tail, settings["rin"], settings["rout"], settings["cd"])
-            netlist = sweep.write_netlist(f"map_{name}", variant(base, tail, **settings))
+            netlist = study_runner.write_netlist(f"map_{name}", variant(base, tail, **settings))
             row_settings = {"tail_fingers": tail, "rin": settings["rin"] or "", "rout": settings["rout"] or "",
                             "cd": settings["cd"]}
             out += [(name, row_settings, corner, vdd, netlist) for corner, vdd in POINTS]
@@ -196,7 +218,7 @@ def main():
     print(f"core_map: {len(todo)} cases on {arguments.workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         rows = list(pool.map(run_case, todo))
-    path = sweep.write_rows(arguments.name, rows)
+    path = study_runner.write_rows(arguments.name, rows)
     failed = [row for row in rows if row["error"]]
     print(f"core_map: {len(rows) - len(failed)} cases complete, {len(failed)} with a failed run, table {path}")
     return 1 if failed else 0

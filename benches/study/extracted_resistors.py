@@ -30,7 +30,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sweep import FIGURES, OUT, ROOT, StudyError, read_figures  # noqa: E402
+from study_runner import FIGURES, OUT, ROOT, StudyError, read_figures  # noqa: E402
 
 SCHEMATIC = ROOT / "build/netlist/xtal32k.spice"
 EXTRACTED = ROOT / "build/extracted"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Relaxation mode and crystal takeover
+# Transients from rest and from charged crystals
 
 import argparse
 import os
@@ -12,14 +12,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import sweep  # noqa: E402
-from sweep import MODELS, ROOT, StudyError, deck_header  # noqa: E402
+import study_runner  # noqa: E402
+from study_runner import MODELS, ROOT, StudyError, deck_header  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "xschem"))
+import xtal32k_sch  # noqa: E402
 
 OUT = ROOT / "build/study/rest"
 FS_HZ = 32768.0
 STEP_US = 0.4
 WINDOW_S = 1e-3
-
+POINTS = [("typical", 1.0), ("slow_cold", 0.75), ("fast_hot", 1.0)]
 
 
 def deck(corner, vdd, netlist, seed_v, boost, stop_ms):
@@ -102,31 +105,37 @@ def run_case(case):
     return row
 
 
-def variants(base):
-    """The committed cell and three changes of its RC time constants and load."""
-    quarter = base.replace("l=1353u", "l=338u")
-    four = base.replace("l=1353u", "l=5412u")
-    if quarter == base or four == base:
-        raise StudyError("the feedback legs of 1353 um are not in the netlist")
-    light = sweep.resize_device(base, "RDA", 0.5, 338)
-    return [("committed", base), ("Rf 4 MOhm", quarter), ("Rf 64 MOhm", four), ("RDA 1 MOhm", light)]
+def variants(base, leg_um=xtal32k_sch.FEEDBACK_LEG_UM):
+    """The drawn cell and the cell with a quarter and four times its feedback resistance."""
+    drawn = f"l={leg_um:g}u"
+    count = base.count(drawn)
+    if count != 2 * xtal32k_sch.FEEDBACK_LEGS:
+        raise StudyError(f"{count} feedback legs of {leg_um:g} um in the netlist, "
+                         f"expected {2 * xtal32k_sch.FEEDBACK_LEGS}")
+    quarter = base.replace(drawn, f"l={leg_um / 4:g}u")
+    four = base.replace(drawn, f"l={leg_um * 4:g}u")
+    return [("drawn", base), ("Rf 4 MOhm", quarter), ("Rf 64 MOhm", four)]
 
 
 def main():
     parser = argparse.ArgumentParser(description="relaxation mode and crystal takeover of xtal32k")
     parser.add_argument("--stop-ms", type=float, default=6.0)
     parser.add_argument("--seed", type=float, nargs="+", default=[0.0, 40.0], help="volts on each C1 at t = 0")
+    parser.add_argument("--drawn", action="store_true", help="the drawn cell only, without the feedback variants")
+    parser.add_argument("--workers", type=int, default=study_runner.WORKERS)
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):
         print("rest: set PDK_ROOT to the folder that holds ihp-sg13g2", file=sys.stderr)
         return 1
-    if not sweep.BASE_NETLIST.is_file():
-        print(f"rest: no netlist {sweep.BASE_NETLIST}, run scripts/netlist.sh xtal32k", file=sys.stderr)
+    if not study_runner.BASE_NETLIST.is_file():
+        print(f"rest: no netlist {study_runner.BASE_NETLIST}, run scripts/netlist.sh xtal32k", file=sys.stderr)
         return 1
 
     # Write the variants
     try:
-        cells = variants(sweep.BASE_NETLIST.read_text())
+        cells = variants(study_runner.BASE_NETLIST.read_text())
+        if arguments.drawn:
+            cells = cells[:1]
     except StudyError as failure:
         print(f"rest: {failure}", file=sys.stderr)
         return 1
@@ -135,12 +144,13 @@ def main():
         netlist = OUT / "netlists" / f"rest_{label.replace(' ', '_').lower()}.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(text)
-        for corner, vdd in (("typical", 1.0), ("slow_cold", 0.75), ("fast_hot", 1.0)):
+        for corner, vdd in POINTS:
             for seed in arguments.seed:
                 cases.append((label, corner, vdd, netlist, seed, False, arguments.stop_ms))
 
     # Run and print
-    with ThreadPoolExecutor(max_workers=sweep.WORKERS) as pool:
+    print(f"rest: {len(cases)} runs of {arguments.stop_ms:g} ms on {arguments.workers} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         rows = list(pool.map(run_case, cases))
     print(f"{'case':12} {'corner':10} {'vdd':>5} {'seed':>5} {'clk ppm':>10} {'xin1 pp':>8} {'fs first nA':>12} {'fs last nA':>11}")
     for row in rows:

@@ -19,9 +19,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import sweep  # noqa: E402  (puts benches/ on the path too)
+import study_runner  # noqa: E402  (puts benches/ on the path too)
 import bench_config  # noqa: E402
-from sweep import OUT, ROOT, StudyError  # noqa: E402
+from study_runner import OUT, ROOT, StudyError  # noqa: E402
 
 POINTS = [(corner, vdd) for corner in ("typical", "slow_cold", "fast_hot") for vdd in (0.75, 1.0)]
 RAMPS_US = [10, 200]
@@ -34,7 +34,7 @@ def deck(corner, vdd, ramp_us, netlist):
     corners = bench_config.read_corners()
     if corner not in corners:
         raise StudyError(f"unknown corner '{corner}'")
-    header = "\n".join(bench_config.header_lines(corners[corner], vdd, sweep.MODELS))
+    header = "\n".join(bench_config.header_lines(corners[corner], vdd, study_runner.MODELS))
     end = ramp_us + SETTLE_US
     return f"""* supply ramp of {netlist.stem} at {corner}, {vdd} V in {ramp_us} us
 {header}
@@ -67,7 +67,7 @@ print idd_end vbn_end vbp_end t_on
 
 def op_current(corner, vdd, netlist):
     """Return the operating-point supply current of the cell with the supply steady."""
-    row = sweep.run_op(corner, vdd, netlist)
+    row = study_runner.run_op(corner, vdd, netlist)
     if row.get("error"):
         raise StudyError(row["error"])
     return row["idd"]
@@ -88,10 +88,10 @@ def run_point(case):
     folder = OUT / "startup_ramp" / f"{netlist.stem}-{corner}-{vdd}-{ramp_us}us"
     try:
         row["idd_op"] = op_current(corner, vdd, netlist)
-        code, text = sweep.run_ngspice(folder, deck(corner, vdd, ramp_us, netlist))
+        code, text = study_runner.run_ngspice(folder, deck(corner, vdd, ramp_us, netlist))
         if code != 0:
             raise StudyError(f"ngspice exited with {code}, see {folder / 'ngspice.log'}")
-        row.update(sweep.read_figures(folder / "ngspice.log", ["idd_end", "vbn_end", "vbp_end"]))
+        row.update(study_runner.read_figures(folder / "ngspice.log", ["idd_end", "vbn_end", "vbp_end"]))
         # vbn may never cross the level when the reference stays off
         match = re.search(r"^t_on\s*=\s*(\S+)", text, re.MULTILINE)
         row["t_on"] = float(match.group(1)) if match else float("nan")
@@ -103,7 +103,7 @@ def run_point(case):
 
 def main():
     parser = argparse.ArgumentParser(description="start-up of the reference from a supply ramp")
-    parser.add_argument("--netlist", type=Path, default=sweep.BASE_NETLIST)
+    parser.add_argument("--netlist", type=Path, default=study_runner.BASE_NETLIST)
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT"):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sweep import FIGURES, ROOT, read_figures  # noqa: E402
+from study_runner import FIGURES, ROOT, read_figures  # noqa: E402
 
 DECK = ROOT / "build/netlist/tb_steady.spice"
 CELL = ROOT / "build/netlist/xtal32k.spice"
