@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := inverter_pair guard_ring rhigh_serpentine load_in load_out
-SCHEMATICS := inverter_pair guard_ring rhigh_serpentine load_in load_out xtal32k tb_loop tb_negres tb_roots tb_steady tb_modes tb_rcmode
+SCHEMATICS := inverter_pair guard_ring rhigh_serpentine load_in load_out xtal32k tb_loop tb_negres tb_roots tb_steady tb_modes tb_rcmode tb_growth tb_crosscheck
 CHECK_CELLS := $(CELLS)
 RING_CELLS := inverter_pair
 PYTHON ?= python3

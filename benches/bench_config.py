@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "xtal32k.toml"
-BENCHES = ("loop", "negres", "roots", "steady", "modes", "rcmode")
+BENCHES = ("loop", "negres", "roots", "steady", "modes", "rcmode", "growth", "crosscheck")
 
 # passive and bipolar sections default to the typical one, as in sign-off
 DEFAULT_SECTION = "typ"

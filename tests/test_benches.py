@@ -24,7 +24,7 @@ WORK = ROOT / "build" / "tests" / "benches"
 STANDIN = ROOT / "tests" / "cases" / "xtal32k_standin.spice"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
 BENCHES = ["loop", "negres", "roots"]
-ALL_BENCHES = ["loop", "negres", "roots", "steady", "modes", "rcmode"]
+ALL_BENCHES = ["loop", "negres", "roots", "steady", "modes", "rcmode", "growth"]
 
 FS = 32768.0
 C1 = 3.5e-15
