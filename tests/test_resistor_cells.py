@@ -273,15 +273,16 @@ def test_garbled_or_empty_extractions_fail():
 
 def test_each_cell_has_the_value_of_its_part_of_the_core():
     # The core's schematic keeps its resistors in a few long legs, which
-    # simulate faster; each cell must give the same value within 1 %.
+    # simulate faster; each cell must give the same value within 1 %. The
+    # input load is drawn whole, while the schematic splits it around MNRI.
     import xtal32k_sch
 
-    parts = {"rhigh_serpentine": ("RF1", "RF2"), "load_in": ("RIN",), "load_out": ("ROUT",)}
-    core = {series: sum(ohm for name, _, _, _, _, _, ohm in xtal32k_sch.RES if re.fullmatch(rf"{series}\d", name))
-            for names in parts.values() for series in names}
+    parts = {"rhigh_serpentine": [("RF1",), ("RF2",)], "load_in": [("RINA", "RINB")], "load_out": [("ROUT",)]}
     for cell, kind, legs, length, _ in resistor_cells_sch.CELLS:
-        for series in parts[cell]:
-            assert within(hand_resistance(kind, legs, length), core[series], 0.01), (cell, series, core[series])
+        for group in parts[cell]:
+            core = sum(ohm for name, _, _, _, _, _, ohm in xtal32k_sch.RES
+                       for series in group if re.fullmatch(rf"{series}\d", name))
+            assert within(hand_resistance(kind, legs, length), core, 0.01), (cell, group, core)
 
 
 # The build of a cell: scripts/magic_cell.sh with the resistor step

@@ -11,17 +11,34 @@ PORTS = [
 
 # name, kind, drain, gate, source, body, w, l
 MOS = [
-    # core inverters, pFET sources on the shared tail node
+    # Core inverters, pFET sources on the shared tail node. The pFETs are
+    # short for their width, so that the tail keeps 100 mV at the boosted
+    # current at slow_cold 0.75 V (80/1 um left 93 mV).
     ("MN1", "n", "xout1", "xin1", "VSS", "VSS", 5, 1),
-    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 80, 1),
+    ("MP1", "p", "xout1", "xin1", "vtail", "vtail", 104, 0.8),
     ("MN2", "n", "xout2", "xin2", "VSS", "VSS", 5, 1),
-    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 80, 1),
+    ("MP2", "p", "xout2", "xin2", "vtail", "vtail", 104, 0.8),
 
     # run tail current, 37.5 times the reference pFET
     ("MPT", "p", "vtail", "vbp", "VDD", "VDD", 150, 4),
 
-    # boost load switch
-    ("MNRD", "n", "rdb_1", "BOOST", "rdb_2", "VSS", 8, 0.13),
+    # Boost tail leg, 0.28 times the run tail. Its gate is switched between
+    # vbp and VDD, because a switch in its drain left a node that Newton could
+    # not solve without gmin stepping at slow_cold 0.75 V.
+    ("MPTB", "p", "vtail", "vbpb", "VDD", "VDD", 42, 4),
+    ("MPGB", "p", "vbpb", "boost_b", "vbp", "VDD", 0.15, 4),
+    ("MNGB", "n", "vbpb", "BOOST", "vbp", "VSS", 0.15, 4),
+    ("MPUB", "p", "vbpb", "BOOST", "VDD", "VDD", 0.3, 0.13),
+
+    # BOOST inverter
+    ("MPBI", "p", "boost_b", "BOOST", "VDD", "VDD", 0.3, 0.5),
+    ("MNBI", "n", "boost_b", "BOOST", "VSS", "VSS", 0.15, 0.5),
+
+    # Load switches in the middle of each differential load, where the
+    # antiphase mode sees an AC ground. The input load opens in boost, and
+    # the second output load closes.
+    ("MNRI", "n", "rin_2", "boost_b", "rin_3", "VSS", 20, 0.13),
+    ("MNRD", "n", "rdb_1", "BOOST", "rdb_2", "VSS", 20, 0.13),
 
     # outputs held low when disabled
     ("MNPD1", "n", "xout1", "en_b", "VSS", "VSS", 0.3, 0.5),
@@ -75,13 +92,13 @@ MOS = [
 
 # Wide devices are drawn in fingers, because the kit's model of one finger
 # over 10 um gave a fraction of the mirrored current.
-FINGERS = {"MPT": 16, "MP1": 8, "MP2": 8}
+FINGERS = {"MPT": 16, "MPTB": 6, "MP1": 13, "MP2": 13}
 
 # name, kind, plus, minus, w, l, value in ohm at res_typ and 27 C
 # The 16 MOhm feedback resistors are rhigh, sized at 3.24 kOhm a um of 0.5 um
 # line. The differential loads set the stage gain and the pulling, so they are
 # rppd, which moves far less over the corners than rhigh. Every rppd leg is
-# the same 150 kOhm line.
+# the same 150 kOhm line, apart from the two boost legs.
 FEEDBACK_LEGS = 4
 FEEDBACK_LEG_UM = 1235.0
 FEEDBACK_LEG_OHM = 4e6
@@ -105,14 +122,18 @@ REFERENCE_LEGS = 19
 series("RREF", "rppd", "ref_res", "VSS", REFERENCE_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
 
 # differential loads, seen only by the antiphase mode: 600 kOhm between the
-# inputs and 300 kOhm between the outputs
-series("RIN", "rppd", "xin1", "xin2", INPUT_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
+# inputs, in two halves around MNRI, and 300 kOhm between the outputs
+series("RINA", "rppd", "xin1", "rin_2", INPUT_LOAD_LEGS // 2, LOAD_LEG_UM, LOAD_LEG_OHM)
+series("RINB", "rppd", "rin_3", "xin2", INPUT_LOAD_LEGS // 2, LOAD_LEG_UM, LOAD_LEG_OHM)
 series("ROUT", "rppd", "xout1", "xout2", OUTPUT_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
 
-# BOOST adds a second output load of 900 kOhm through its switch
-BOOST_LOAD_LEGS = 3
-series("RDB1", "rppd", "xout1", "rdb_1", BOOST_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
-series("RDB2", "rppd", "rdb_2", "xout2", BOOST_LOAD_LEGS, LOAD_LEG_UM, LOAD_LEG_OHM)
+# BOOST adds a second output load of 375 kOhm through MNRD, one leg of
+# 187.5 kOhm a side. At 300 kOhm the boosted growth was too slow at slow_cold
+# 0.75 V, and at 450 kOhm a fast root grew at 1.2 times the boosted current.
+BOOST_LEG_UM = 369.0
+BOOST_LEG_OHM = 187.5e3
+series("RDB1", "rppd", "xout1", "rdb_1", 1, BOOST_LEG_UM, BOOST_LEG_OHM)
+series("RDB2", "rppd", "rdb_2", "xout2", 1, BOOST_LEG_UM, BOOST_LEG_OHM)
 
 # name, plus (top plate), minus (bottom plate), w, l
 # A MIM capacitor from each inverter's input to its output damps the fast RC
