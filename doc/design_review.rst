@@ -295,7 +295,7 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - The kit's mismatch breaks loop_gain at fast_hot 0.75 V. Six of 20 samples fall below 3, the least 2.755 (seed 8), against 3.10 nominal. Across the samples the gain rises about 3 per uA of supply current, so 2 sigma of gain margin needs about 80 nA more current where finding 32 has 25 nA to spare.
      - high
      - As for finding 32. With this spread no tail ratio of this bias meets both rows.
-     - ``tests/test_bias_review.py``, 20 samples at fast_hot 0.75 V, a listed miss. Since the tail holds were added (finding 30) the seeds draw other samples: the least is 2.857 (seed 15), with 5 of 20 below 3.
+     - ``tests/test_bias_review.py``, 20 samples at fast_hot 0.75 V, a listed miss. Since the tail holds were added (finding 30) the seeds draw other samples: the least was 2.857 (seed 15), with 5 of 20 below 3. With the boost's core pFETs of 104/0.8 um it is 2.767 (seed 20), with 10 of 20 below 3.
    * - 34
      - The start-up device MST3 leaks into vbp while the reference runs: 3.1 nA at fast_hot 1.0 V against 0.04 nA at typical. Moving its drain to VDD lowers the tail from 1.329 uA to 1.166 uA, so about 12 % of the current at fast_hot comes from this leakage and not from the constant-gm loop. With MST3 at 0.15/16 um the tail needs 165/4 um for a gain of 3.16 at fast_hot 0.75 V, and the headroom at slow_cold 0.75 V falls to 99.6 mV (``benches/study/bias.py``).
      - high
@@ -360,3 +360,37 @@ The holds of vtail and cmp_tail at VSS while EN is low (MNTOFF and MNCTOFF, find
      - ``todo:bench:enable``.
 
 The review found sound, with its numbers: every node within 0.1 mV of VSS with EN low at the three corners and both supplies, an EN-low current of 0.062 nA (slow_cold 0.75 V) to 35.5 nA (fast_hot 1.0 V), the running operating point within 0.2 nA of the cell without holds at the corners and six crossings, the start of the reference and the core from EN rising (vtail within 5 mV in 17 us at slow_cold 0.75 V and 29 us at fast_hot 1.0 V), EN falling at four phases of the cycle without a forward-biased well junction or a CLK edge, and a 1 us EN-low pulse after which the amplitude was the same.
+
+The boost and the growth bench against the plan's review
+--------------------------------------------------------
+
+The boost that raises the core current and the growth bench answer findings 4, 5, 17, 18, 19, 20 and 23 of the plan's review. The table names what now holds each of them. Every figure is from ``make`` on the schematic unless the last column names a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding of the plan's review
+     - What holds it
+     - Figures
+   * - 4, the one-port time constant
+     - The growth bench fits the envelope of a transient seeded in antiphase, and the crosscheck bench divides its run-mode time constant by the one of the crystal root of the two-port loop (row ``growth_crosscheck``). ``tests/test_growth.py`` tests the fit on a linear deck of two crystal modes with known roots and runs the crosscheck at typical 1.0 V.
+     - tau_ratio 1.000 at typical 1.0 V.
+   * - 5, the floor of the time constant
+     - Row ``boost_growth`` on the growth bench at every corner and both supplies.
+     - tau_ratio 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V).
+   * - 17, a boost that holds the stage gain
+     - The boost raises the tail current 1.28-fold, opens the input load and adds 375 kOhm of output load. The boost load was chosen from growth rates and fast roots at 300 kOhm, 375 kOhm, 450 kOhm and 600 kOhm: 300 kOhm gave a predicted ratio of 0.52 at slow_cold 0.75 V, and 450 kOhm let a fast root grow at 1.2 times the boosted tail current at slow_cold 1.0 V and 0.5 pF. Rows ``rc_modes_decay_boost`` and ``boost_mode_growth``.
+     - Every other root decays in boost mode, slowest at 2.14e4 1/s (slow_cold 1.0 V, 2.0 pF).
+   * - 18, the headroom of the tail at the boosted current
+     - ``tests/test_boost.py`` holds VDD minus vtail at 100 mV or more at slow_cold 0.75 V in boost mode.
+     - 113.6 mV in run mode and 100.9 mV in boost mode at 1.28 times the tail current. The core pFETs were made 104/0.8 um for it (80/1 um left 93 mV), which cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and half the mismatch margin of the loop gain there (10 of 20 samples below 3 against 5, ``tests/test_bias_review.py``). The ss, -40 C, res_bcs, cap_wcs crossing is left at about 90 mV, a target of the second attempt of the bias.
+   * - 19, no single gain over the board range
+     - The growth bench runs at 0.5 pF and 2.0 pF of board (row ``envelope_growth_board``), and the modes bench in both modes at 0.5 pF, 1 pF and 2 pF.
+     - Run-mode growth 31.7 1/s (fast_hot 0.75 V, 2.0 pF) to 72.2 1/s. In boost mode the ratio at 2.0 pF is 0.36 to 1.39, so the boost does not speed the start at slow_cold with a 2.0 pF board; ``tests/test_boost.py`` keeps that case as a listed miss.
+   * - 20, seeding one crystal
+     - The growth bench seeds +V0 and -V0 and fails above an in-phase share of 0.1 at the end of either window, tested at 0.09 and 0.11.
+     - In-phase share at most 0.0036 (slow_cold, 2.0 pF, boost mode).
+   * - 23, the fast mode in boost and the load switches
+     - The load switches sit in the middle of each differential load and ``tests/test_boost.py`` holds each to a tenth of its branch at slow_cold 0.75 V at the trip point of the mode in which it is on. Row ``rc_modes_decay_boost`` holds every fast root in boost mode.
+     - The input switch has 7.8 kOhm against 600 kOhm in run mode, and the boost switch 10.0 kOhm against 375 kOhm in boost mode.

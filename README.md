@@ -129,7 +129,7 @@ The schematic `xschem/xtal32k.sch` is written by `xschem/xtal32k_sch.py` from it
 | xin1, xout1 | analog | input and output of inverter 1 |
 | xin2, xout2 | analog | input and output of inverter 2 |
 
-Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 80/1 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST closes an nFET switch that puts a second output load of 900 kΩ in parallel. It adds no current and, on this core, slows the growth of the crystal mode, which is why the boost is still to be redesigned. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.06 nA at slow_cold 0.75 V to 35.2 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
+Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 104/0.8 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST raises the core current 1.28-fold through a boost leg of the tail mirror (MPTB, 42/4 um beside the run tail of 150/4 um), whose gate is switched from VDD to vbp. At the same time it opens the input load, through an nFET in the middle of it, and puts a second output load of 375 kΩ in parallel with the first, through an nFET in the middle of that. Both switches sit where the antiphase mode sees an AC ground, and each is at most a tenth of the branch it closes at slow_cold 0.75 V (7.8 kΩ and 10.0 kΩ, `python3 tests/run.py test_boost`). The tail keeps 100.9 mV of headroom at the boosted current there. The growth of the crystal envelope in boost mode is then three to five times that of the run mode, and no RC root grows in either mode. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.06 nA at slow_cold 0.75 V to 35.2 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
@@ -147,10 +147,14 @@ Every testbench is an xschem schematic in `xschem/` whose netlist is a plain ngs
 | steady | transient, both crystals seeded in antiphase, 102 cycles measured | mode_ok, and only with mode_ok = 1: idd_ua, pull_ppm, duty_pct, amp_xin_v, amp_xout_v, hf_amp_v, integration_ppm |
 | modes | AC from 1 Hz to 1 GHz, both motional arms replaced by ports | crystal_sigma_per_s, crystal_ppm, rc_sigma_max_per_s, rc_freq_khz, rc_decay_per_s, and in boost mode crystal_sigma_boost_per_s, rc_sigma_max_boost_per_s, rc_freq_boost_khz |
 | rcmode | transient, 200 us from EN rising, in run and in boost mode | rc_grows, rc_sigma_per_s, rc_freq_khz, and their boost values |
+| growth | transient, both crystals seeded in antiphase, 2 ms in run mode and 2 ms in boost mode | sigma_run_per_s, sigma_boost_per_s, tau_run_ms, tau_boost_ms, tau_ratio, startup_s, inphase_share |
+| crosscheck | the roots sweeps and the growth transient of run mode in one deck, at typical 1.0 V | tau_ratio (measured over predicted time constant) |
 
 The roots bench finds the crystal-mode roots from the 2 by 2 impedance matrix at the two arm ports. It is the predicted side of the growth comparison, and it tells which of the two crystal modes grows fastest.
 
 The modes bench sees every root of the loop, not only those near fs. It fits the 2 by 2 arm-port impedance over nine decades with vector fitting, with common poles and unstable poles kept, drops the poles that carry less than 1e-7 of the data, and fails when the fit is worse than 1e-3 of the peak. Every root of the loop is then an eigenvalue of the fitted port model with both motional arms attached. A root within 2 % of fs that grows or decays slower than 1 % of ws is a crystal root, and every other root is an RC mode. A positive rc_sigma_max_per_s is an RC mode that grows. The rcmode bench shows the same mode in a transient. X1 is charged by 10 mV so that the two halves differ, and EN rises at 1 us. The starting reference kicks the output difference to several hundred millivolts, so growth is judged only after the bias has settled, that is once vbp, averaged over one period of fs, stays within 2 mV of its final value. This must happen within the first 100 us, or the bench fails. A mode that swings past 20 mV after that, or is still past it at 200 us, grows, and its rate is read while the output difference rises from 0.5 mV to 20 mV. A mode that already swung before the bias settled is read from EN rising, and the bench says so. Otherwise the envelope of the difference (the peak of each half cycle) is fitted over the settled window, and a mode grows only when the rate over the window and over each of its halves exceeds 10 /s. An envelope within 2 % of fs that grows slower than 1 % of ws is the crystal mode, not an RC mode. The frequency is that of the zero crossings in the window, or after the 20 mV crossing, which in a relaxation mode is set by the large swing and not by the root.
+
+The growth bench charges C1 of X1 to +1 V and C1 of X2 to -1 V through the step sources of `crystal_seeded`, so that the run starts from the true operating point in the antiphase crystal mode. It runs 2 ms with BOOST low and 2 ms with BOOST at the supply, at a maximum step of 0.1 us, and takes the envelope from half the difference of the two motional currents, one amplitude a period. A line is fitted to the logarithm of the envelope from 0.3 ms on, when every other root of the loop has decayed. The bench prints nothing and fails when either rate is not positive, when the in-phase share over the last eight periods exceeds 0.1, when the envelope lies more than 0.01 rms off the exponential, or when a period lies more than 2,000 ppm from fs. Its fit is tested on a linear deck of two crystal modes with known roots (`tests/cases/growth_two_modes.spice`). startup_s is τ_boost·ln(A_steady/A_noise), where A_noise is the motional current of the thermal charge sqrt(k·T·C1) on C1 and A_steady is 0.44 uA, the greatest steady motional current of the steady bench, so that the estimate errs long. The crosscheck bench runs the run-mode sweeps of the roots bench and the run-mode transient of the growth bench on two copies of the cell in one deck, and divides the fitted time constant by the predicted one.
 
 Every bench takes the board capacitance of each pin from the parameter `board`, 1.0 pF unless set. Sign-off sets it from the rows that name it, and you give it to `benches/run_deck.sh` as `board=2p`.
 
