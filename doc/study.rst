@@ -3,6 +3,8 @@ xtal32k study
 
 xtal32k closes one loop through two crystals and two self-biased inverters, and it runs in the antiphase crystal mode at the series resonance fs. Both ends of each crystal are held resistive by differential rppd loads, 600 kOhm between the inputs and 300 kOhm between the outputs, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The pFET sources of both inverters share the tail node vtail, which a pFET mirror feeds from a constant-gm reference. This study gives the figures of the drawn design, the device table of ``xschem/xtal32k_sch.py``, at every corner and supply. Each table names the command that made it. ``make`` is the sign-off run, whose report is in ``build/signoff/xtal32k/``, with the log of every bench run under ``spec/``.
 
+The sections before "The boost" and after it were made on the schematic of commit 75d8b50, before the boost, whose core pFETs were 80/1 um and whose BOOST only added an output load. The boost changed the core pFETs to 104/0.8 um, and the section "The boost" gives what that changed. The sign-off figures of the present schematic are in the results table of the documentation (``make results``).
+
 Earlier designs were dropped on the way to this one, and their figures are not repeated here. The first schematic, with capacitive nodes, relaxed from rest in an RC mode at typical and slow_cold, and its small-signal crystal root lay far above fs, toward the parallel resonance of the crystal. Sweeps of an ideal tail and of plain inverters on that schematic showed that a boost made of more current slows the growth of the crystal mode. The design review records both.
 
 The drawn parts
@@ -160,23 +162,60 @@ fast_hot   1.0   0.0866 V, -11.25 ppm   0.1117 V, -10.29 ppm   0.1426 V, -8.684 
 
 The pull moves by about 0.4 ppm (typical) to 0.9 ppm (slow_cold) for each 10 % of amplitude, so a larger amplitude at slow_cold would win back part of the margin at 2.0 pF. It costs current: the 20-finger tail draws 1.05 uA at slow_cold 0.75 V and 1.80 uA at fast_hot 1.0 V in the same runs.
 
-Boost
------
+The boost
+---------
 
-BOOST closes MNRD and adds the boost load of 900 kOhm in parallel with the output load. It adds no current, and on this core it lowers the loop gain and slows the crystal mode. The figures are from ``make`` (loop and roots benches at 1.0 pF). The ratio is the predicted τ_boost/τ_run, that is σ_run/σ_boost.
+BOOST raises the core current through a second leg of the tail mirror and changes the differential loads at the same time. The leg (MPTB, 42/4 um in six fingers beside the run tail of 150/4 um) has its gate switched between VDD and vbp by a transmission gate of 0.15/4 um devices, and adds 1.28 times the run current. A switch in its drain was tried first, but the node between the leg and its switch could not be solved by Newton alone at slow_cold 0.75 V. In boost the input load opens, through an nFET of 20/0.13 um in its middle, and an output load of 375 kOhm (one rppd leg of 187.5 kOhm a side, around an nFET of 20/0.13 um) is put in parallel with the 300 kOhm of the run mode. Both switches sit where the antiphase mode sees an AC ground.
 
-=========  ====  =============  =========  ===========  =====
-Corner     VDD   gain_fs_boost  σ run 1/s  σ boost 1/s  Ratio
-=========  ====  =============  =========  ===========  =====
-typical    0.75  2.75           46.8       30.5         1.53
-typical    1.0   3.00           51.6       34.3         1.51
-slow_cold  0.75  3.24           64.5       43.6         1.48
-slow_cold  1.0   3.52           71.5       48.3         1.48
-fast_hot   0.75  2.38           33.1       21.4         1.55
-fast_hot   1.0   2.58           36.6       24.2         1.52
-=========  ====  =============  =========  ===========  =====
+The points below were run on copies of the schematic's netlist with ``benches/run_deck.sh roots`` and ``benches/run_deck.sh modes`` (board 0.5 pF), and the headroom from an operating point at slow_cold 0.75 V with BOOST high. The predicted ratio is sigma_pred_per_s over sigma_pred_boost_per_s at slow_cold 0.75 V, the worst corner. A boost that kept the input load gave predicted ratios of 0.62 to 0.98, which is why every point here opens it.
 
-The boost-mode crystal root grows at every point, so boost_mode_growth is met, and boost_growth (at most 0.5) is not. No root other than the crystal ones grows with BOOST high at any corner, supply or board (the modes bench below). A boost that raises the inverter current, as the architecture asks, is still to be designed.
+.. list-table::
+   :header-rows: 1
+
+   * - Boost leg
+     - Boost output load
+     - Core pFET
+     - Predicted ratio
+     - Fastest other root in boost, slow_cold 1.0 V, 0.5 pF
+     - Headroom in boost
+   * - 150/4 um (2.0 times)
+     - 300 kOhm
+     - 80/1 um
+     - 0.085
+     - grows, 9.06e3 1/s at 73 kHz
+     - not run
+   * - 75/4 um (1.5 times)
+     - 300 kOhm
+     - 80/1 um
+     - 0.27
+     - decays
+     - 83.8 mV
+   * - 75/4 um (1.5 times)
+     - 300 kOhm
+     - 160/0.5 um
+     - 0.29
+     - decays
+     - 106.9 mV, but a loop gain of 2.93 at fast_hot 0.75 V
+   * - 42/4 um (1.28 times)
+     - 300 kOhm
+     - 104/0.8 um
+     - 0.52
+     - decays
+     - 100.9 mV
+   * - 42/4 um (1.28 times)
+     - 600 kOhm
+     - 104/0.8 um
+     - 0.15
+     - grows, 713 1/s at 48 kHz
+     - 100.9 mV
+   * - 42/4 um (1.28 times), drawn
+     - 375 kOhm
+     - 104/0.8 um
+     - 0.33
+     - decays, and still decays with a 77/4 um leg (1.51 times)
+     - 100.9 mV
+
+The drawn point gives a measured tau_ratio of 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V) on the growth bench in ``make``, against at most 0.5, and no other root grows in boost mode at any corner, supply or board. The start-up estimate is 0.052 s to 0.083 s. With a 2.0 pF board the boost helps much less: the ratio is 0.36 at fast_hot, 0.64 to 0.75 at typical and 1.06 to 1.39 at slow_cold (growth bench at the board ends in ``make``). A boost load high enough for 2.0 pF lets a fast root grow at 0.5 pF, so no single boost gain covers the board range, as the plan's review foresaw in its finding 19. The shorter core pFETs cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and about one 0.32 ppm step of pulling at slow_cold 0.75 V with a 2.0 pF board (-19.93 ppm, ``benches/run_deck.sh steady slow_cold 0.75 board=2p``), and in the kit's mismatch at fast_hot 0.75 V 10 of 20 samples now fall below a loop gain of 3, against 5 before.
 
 The modes of the loop
 ---------------------
