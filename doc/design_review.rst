@@ -151,7 +151,7 @@ The study changed the architecture in three places: the run-mode bias became a s
      - BOOST no longer raises the inverter current as the customer's request words it, and the bias mirror no longer feeds a boost leg. Run and boost draw the same current at every point.
      - medium
      - The deviation is written in the README and the study with its reason: a current boost lengthens the growth time constant (ratio 1.07 or more) once the loop gain at fs passes 3, while the switched load gives a predicted ratio of 0.22 to 0.33. bias_mirror holds the constant-gm reference and the tail mirror. The datasheet must state the deviation, and the customer must agree to it before a release.
-     - Pending: ``todo:view:datasheet``, ``todo:cell:bias_mirror``.
+     - Superseded: BOOST raises the core current again through a boost leg of the tail mirror, with the input load opened and an output load added (the study, section "The boost"). Pending: ``todo:view:datasheet``, ``todo:cell:bias_mirror``.
    * - 23
      - The tail mirror MPT and the comparator tail MPCT leave saturation at slow_cold 0.75 V, with 67 mV of source-drain voltage against 86 mV needed, so the run current is 20 % below the mirror ratio there and moves 12 % with the supply.
      - low
@@ -253,7 +253,7 @@ The core with resistive nodes (input and output loads in rppd, 0.6 pF of damping
      - The root near 280 kHz grows from about 1.27 times the tail current at slow_cold and fast_hot 1.0 V. At ss, -40 C, res_wcs and cap_bcs, 1.0 V and 0.5 pF (slow_cold with the MIM 10 % low) it grows at 2.3e4 /s, and from EN rising with charged crystals CLK runs near 280 kHz for 3 ms while the crystal grows beneath. With BOOST high there is no fast mode. Mismatch alone does not bring it back.
      - medium
      - A 0.7 pF MIM held the crossing at -2.7e5 /s, but moved pulling at slow_cold 0.75 V and 2 pF from -16.4 ppm to -19.3 ppm. Otherwise start always with BOOST high and keep the boost damping.
-     - The crossing is not a locked corner. With the bias of the xtal32k study, section "The bias", its fastest other root decays at 2.35e4 /s (the modes deck run by hand with cap_bcs), and the damping margin is 1.59 to 1.78 times the drawn gm. The crossing run itself stays open in ``todo:run:crossings``.
+     - The crossing is not a locked corner. With the bias of the xtal32k study, section "The bias", its fastest other root decays at 2.35e4 /s (the modes deck run by hand with cap_bcs), and the damping margin is 1.56 to 1.73 times the drawn gm (the study, section "The map of the core", on the schematic before the boost). The crossing run itself stays open in ``todo:run:crossings``.
    * - 29
      - The tail has 79.7 mV of headroom at slow_cold 0.75 V against its own saturation voltage of 81.8 mV, and 77.2 mV to 82.7 mV over 20 samples. A tail of twice the width gave only 1.83 times the current.
      - medium

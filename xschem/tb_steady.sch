@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Steady state of xtal32k, both crystals seeded in antiphase, 200 cycles and more measured} -560 -360 0 0 0.4 0.4 {}
+T {Steady state of xtal32k, both crystals seeded in antiphase, 102 cycles measured after a settling of 40} -560 -360 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -520 -140 0 0 {name=Vsupply value="dc \{vdd\}"}
 C {devices/lab_pin.sym} -520 -170 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -520 -110 0 0 {name=l2 lab=0}
