@@ -149,10 +149,8 @@ def deck_cards(path, seen=None):
         raise ConfigError(f"{path}: file not found")
     cards = []
     control = False
-    for number, line in enumerate(path.read_text().splitlines()):
+    for line in path.read_text().splitlines():
         text = line.strip().lower()
-        if number == 0 and path.suffix == ".spice" and text.startswith("*"):
-            continue
         if not text or text.startswith("*"):
             continue
         if text.startswith(".control"):

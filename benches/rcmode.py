@@ -64,21 +64,18 @@ def rise_rate(time, magnitude, start=0.0):
     return math.log(HIGH_V / LOW_V) / (high - low)
 
 
-def upward_crossing(times, values, level):
+def upward_crossing(values, level):
     """Return the index of the first value above level that follows one at or below it, or None."""
     rising = np.nonzero((values[1:] > level) & (values[:-1] <= level))[0]
     return int(rising[0]) + 1 if len(rising) else None
 
 
-def settled_rise_rate(time, magnitude, cycle_times, cycle_peaks):
+def settled_rise_rate(time, magnitude, cycle_times, cycle_peaks, high):
     """Return the rate of a rise from LOW_V to HIGH_V after the last envelope point at or below LOW_V.
 
-    None where the envelope never rises through HIGH_V from below, or never
-    stands at or below LOW_V before it does.
+    high is the index at which the envelope rises through HIGH_V. None where
+    the envelope never stands at or below LOW_V before it.
     """
-    high = upward_crossing(cycle_times, cycle_peaks, HIGH_V)
-    if high is None:
-        return None
     below = np.nonzero(cycle_peaks[:high] <= LOW_V)[0]
     if len(below) == 0:
         return None
@@ -162,10 +159,12 @@ def mode_figures(time, difference, bias):
     cycle_times, cycle_peaks = times[1:], np.maximum(peaks[:-1], peaks[1:])
     if len(cycle_peaks) < 2:
         raise OutputError("the settled window holds fewer than three points of the envelope")
-    if cycle_peaks[-1] > HIGH_V or upward_crossing(cycle_times, cycle_peaks, HIGH_V) is not None:
-        rate = settled_rise_rate(time, np.abs(difference), cycle_times, cycle_peaks)
-        crossing = upward_crossing(cycle_times, cycle_peaks, HIGH_V)
-        start = cycle_times[crossing] if crossing is not None else None
+    crossing = upward_crossing(cycle_peaks, HIGH_V)
+    if cycle_peaks[-1] > HIGH_V or crossing is not None:
+        rate = None
+        if crossing is not None:
+            rate = settled_rise_rate(time, np.abs(difference), cycle_times, cycle_peaks, crossing)
+            start = cycle_times[crossing]
         how = "read after the bias settled"
         if rate is None:
             rate = rise_rate(time, np.abs(difference))

@@ -361,16 +361,16 @@ The holds of vtail and cmp_tail at VSS while EN is low (MNTOFF and MNCTOFF, find
 
 The review found sound, with its numbers: every node within 0.1 mV of VSS with EN low at the three corners and both supplies, an EN-low current of 0.062 nA (slow_cold 0.75 V) to 35.5 nA (fast_hot 1.0 V), the running operating point within 0.2 nA of the cell without holds at the corners and six crossings, the start of the reference and the core from EN rising (vtail within 5 mV in 17 us at slow_cold 0.75 V and 29 us at fast_hot 1.0 V), EN falling at four phases of the cycle without a forward-biased well junction or a CLK edge, and a 1 us EN-low pulse after which the amplitude was the same.
 
-The boost and the growth bench against the plan's review
---------------------------------------------------------
+The boost and the growth bench against the architecture's review
+----------------------------------------------------------------
 
-The boost that raises the core current and the growth bench answer findings 4, 5, 17, 18, 19, 20 and 23 of the plan's review. The table names what now holds each of them. Every figure is from ``make`` on the schematic unless the last column names a test.
+The boost that raises the core current and the growth bench answer findings 4, 5, 17, 18, 19, 20 and 23 of the xtal32k architecture's review. The table names what now holds each of them. Every figure is from ``make`` on the schematic unless the last column names a test.
 
 .. list-table::
    :header-rows: 1
    :widths: 10 45 45
 
-   * - Finding of the plan's review
+   * - Finding of the architecture's review
      - What holds it
      - Figures
    * - 4, the one-port time constant

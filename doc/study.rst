@@ -215,7 +215,7 @@ The points below were run on copies of the schematic's netlist with ``benches/ru
      - decays, and still decays with a 77/4 um leg (1.51 times)
      - 100.9 mV
 
-The drawn point gives a measured tau_ratio of 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V) on the growth bench in ``make``, against at most 0.5, and no other root grows in boost mode at any corner, supply or board. The start-up estimate is 0.052 s to 0.083 s. With a 2.0 pF board the boost helps much less: the ratio is 0.36 at fast_hot, 0.64 to 0.75 at typical and 1.06 to 1.39 at slow_cold (growth bench at the board ends in ``make``). A boost load high enough for 2.0 pF lets a fast root grow at 0.5 pF, so no single boost gain covers the board range, as the plan's review foresaw in its finding 19. The shorter core pFETs cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and about one 0.32 ppm step of pulling at slow_cold 0.75 V with a 2.0 pF board (-19.93 ppm, ``benches/run_deck.sh steady slow_cold 0.75 board=2p``), and in the kit's mismatch at fast_hot 0.75 V 10 of 20 samples now fall below a loop gain of 3, against 5 before.
+The drawn point gives a measured tau_ratio of 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V) on the growth bench in ``make``, against at most 0.5, and no other root grows in boost mode at any corner, supply or board. The start-up estimate is 0.052 s to 0.083 s. With a 2.0 pF board the boost helps much less: the ratio is 0.36 at fast_hot, 0.64 to 0.75 at typical and 1.06 to 1.39 at slow_cold (growth bench at the board ends in ``make``). A boost load high enough for 2.0 pF lets a fast root grow at 0.5 pF, so no single boost gain covers the board range, as finding 19 of the xtal32k architecture's review foresaw. The shorter core pFETs cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and about one 0.32 ppm step of pulling at slow_cold 0.75 V with a 2.0 pF board (-19.93 ppm, ``benches/run_deck.sh steady slow_cold 0.75 board=2p``), and in the kit's mismatch at fast_hot 0.75 V 10 of 20 samples now fall below a loop gain of 3, against 5 before.
 
 The modes of the loop
 ---------------------

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,12 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "xschem"))
 
-import bench_config  # noqa: E402
+import test_enable_low  # noqa: E402
 import xtal32k_sch  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 WORK = ROOT / "build" / "tests" / "boost"
-NETLIST = ROOT / "build" / "netlist" / "xtal32k.spice"
 
 # each switch at most a tenth of the branch it closes
 INPUT_BRANCH_OHM = xtal32k_sch.INPUT_LOAD_LEGS * xtal32k_sch.LOAD_LEG_OHM
@@ -31,47 +28,12 @@ FIGURES = {
 }
 
 
-def netlist():
-    result = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "xtal32k"], capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert result.returncode == 0, result.stdout + result.stderr
-    return NETLIST
-
-
 def operating_point(boost, corner="slow_cold", vdd="0.75"):
     """Return the switch conductances, tail currents and tail node of the running cell, from Newton alone."""
     folder = WORK / f"{corner}-{vdd}-boost{boost}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    header = bench_config.header_lines(bench_config.read_corners()[corner], vdd, KIT / "models")
-    deck = "\n".join(header + [
-        f".include {ROOT}/models/crystal.spice",
-        f".include {ROOT}/models/pin_load.spice",
-        f".include {netlist()}",
-        "Vsupply vdd 0 dc {vdd}",
-        "Ven en 0 dc {vdd}",
-        f"Vboost boost 0 dc {{{boost}*vdd}}",
-        "Cclk clk 0 20f",
-        "Xdut vdd 0 en boost clk xin1 xout1 xin2 xout2 xtal32k",
-        *[f"Xload_{pin} {pin} vdd 0 pin_load" for pin in ("xin1", "xout1", "xin2", "xout2")],
-        ".control",
-        "op",
-        *[f"print {expression}" for expression in FIGURES.values()],
-        ".endc",
-        ".end",
-    ]) + "\n"
-    (folder / "deck.spice").write_text(deck)
-    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-1500:]
-    assert not re.search(r"singular matrix|gmin stepping|source stepping", log, re.IGNORECASE), log[-1500:]
-    values = {}
-    for name, expression in FIGURES.items():
-        match = re.search(rf"^{re.escape(expression)} = (\S+)$", log, re.MULTILINE)
-        assert match, f"{expression} not printed: {log[-800:]}"
-        values[name] = float(match.group(1))
+    values = test_enable_low.operating_point(folder, test_enable_low.netlist(), corner, vdd, 1, boost,
+                                             list(FIGURES.values()))
+    values = {name: values[expression] for name, expression in FIGURES.items()}
     values["headroom"] = float(vdd) - values["vtail"]
     return values
 

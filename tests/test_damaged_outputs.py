@@ -2,7 +2,6 @@
 
 import functools
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_output  # noqa: E402
+from test_benches import environment  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "damaged"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
@@ -32,13 +32,6 @@ FS = 32768.0
 C1 = 3.5e-15
 L1 = 1 / ((2 * math.pi * FS) ** 2 * C1)
 R1 = 50e3
-
-
-def environment(**extra):
-    values = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    assert values.get("PDK_ROOT"), "PDK_ROOT is not set"
-    values.update(extra)
-    return values
 
 
 def fresh(name):

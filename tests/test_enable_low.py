@@ -34,9 +34,12 @@ def netlist():
     return NETLIST
 
 
-def disabled_point(cell, corner, vdd, name):
-    """Return the supply current and node voltages of the cell with EN low, from Newton alone."""
-    folder = WORK / name
+def operating_point(folder, cell, corner, vdd, enable, boost, expressions, pins_low=False):
+    """Return {expression: value} of the cell's operating point at EN and BOOST given as fractions of VDD.
+
+    The operating point must be solved by Newton alone. With pins_low the
+    crystal pins start at VSS, where EN low holds them.
+    """
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     header = bench_config.header_lines(bench_config.read_corners()[corner], vdd, KIT / "models")
@@ -45,15 +48,15 @@ def disabled_point(cell, corner, vdd, name):
         f".include {ROOT}/models/pin_load.spice",
         f".include {cell}",
         "Vsupply vdd 0 dc {vdd}",
-        "Ven en 0 dc 0",
-        "Vboost boost 0 dc 0",
+        f"Ven en 0 dc {{{enable}*vdd}}",
+        f"Vboost boost 0 dc {{{boost}*vdd}}",
         "Cclk clk 0 20f",
         "Xdut vdd 0 en boost clk xin1 xout1 xin2 xout2 xtal32k",
         *[f"Xload_{pin} {pin} vdd 0 pin_load" for pin in ("xin1", "xout1", "xin2", "xout2")],
-        ".nodeset v(xin1)=0 v(xout1)=0 v(xin2)=0 v(xout2)=0",
+        *([".nodeset v(xin1)=0 v(xout1)=0 v(xin2)=0 v(xout2)=0"] if pins_low else []),
         ".control",
         "op",
-        "print -i(vsupply) " + " ".join(f"v({node})" for node in NODES),
+        *[f"print {expression}" for expression in expressions],
         ".endc",
         ".end",
     ]) + "\n"
@@ -65,10 +68,17 @@ def disabled_point(cell, corner, vdd, name):
     assert result.returncode == 0, log[-1500:]
     assert not re.search(r"singular matrix|gmin stepping|source stepping", log, re.IGNORECASE), log[-1500:]
     values = {}
-    for name in ["-i(vsupply)"] + [f"v({node})" for node in NODES]:
-        match = re.search(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
-        assert match, f"{name} not printed: {log[-800:]}"
-        values[name] = float(match.group(1))
+    for expression in expressions:
+        match = re.search(rf"^{re.escape(expression)} = (\S+)$", log, re.MULTILINE)
+        assert match, f"{expression} not printed: {log[-800:]}"
+        values[expression] = float(match.group(1))
+    return values
+
+
+def disabled_point(cell, corner, vdd, name):
+    """Return the supply current and node voltages of the cell with EN low."""
+    values = operating_point(WORK / name, cell, corner, vdd, 0, 0,
+                             ["-i(vsupply)"] + [f"v({node})" for node in NODES], pins_low=True)
     return values["-i(vsupply)"], {node: values[f"v({node})"] for node in NODES}
 
 

@@ -17,6 +17,7 @@ import bench_config  # noqa: E402
 import crosscheck  # noqa: E402
 import growth  # noqa: E402
 import spice_output  # noqa: E402
+from test_benches import environment  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "growth"
 RUN_DECK = ROOT / "benches" / "run_deck.sh"
@@ -30,13 +31,6 @@ BOLTZMANN = 1.380649e-23
 
 # the time grid that the deck writes, 0 to 2 ms at 0.25 us
 TIME = np.arange(8001) * 0.25e-6
-
-
-def environment(**extra):
-    values = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    assert values.get("PDK_ROOT"), "PDK_ROOT is not set"
-    values.update(extra)
-    return values
 
 
 def fresh(name):

@@ -1,6 +1,5 @@
 # Settings of run_deck.sh
 
-import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bench_config  # noqa: E402
 import spice_output  # noqa: E402
+from test_benches import environment  # noqa: E402
 
 WORK = ROOT / "build" / "tests" / "settings"
 STANDIN = ROOT / "tests" / "cases" / "xtal32k_standin.spice"
@@ -30,12 +30,6 @@ CHANGES = [
     ("steady", "xtal_c1=7e-15", "pull_ppm", 2.0),
 ]
 BOARD = ("loop", "board=2p", "gain_fs")
-
-
-def environment():
-    values = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    assert values.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return values
 
 
 def fresh(name):
