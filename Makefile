@@ -50,6 +50,11 @@ characterise: layouts netlists
 crossings: netlists
 	$(PYTHON) benches/crossings.py
 
+# Steady pulling with a 2.0 pF board at the corners of benches/pulling_corners.toml, outside CI
+.PHONY: pulling-corners
+pulling-corners: netlists
+	$(PYTHON) benches/crossings.py --crossings benches/pulling_corners.toml --rows pulling --board 2p
+
 # Table of results from the last sign-off report, kept with its input
 REPORT := build/signoff/xtal32k
 RESULTS_INPUT := tests/fixtures/signoff_report

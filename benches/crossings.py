@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-# Loop and modes benches at the crossings
+# Benches at the crossings
 
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,7 +82,8 @@ def read_rows(config=bench_config.CONFIG, names=ROWS):
 def check_row(row, path):
     name = row["name"]
     bench, _, figure = str(row.get("figure", "")).partition(".")
-    if bench not in bench_config.BENCHES or figure not in bench_config.figures(bench):
+    if bench not in bench_config.BENCHES or figure not in (bench_config.figures(bench)
+                                                           + bench_config.optional_figures(bench)):
         raise ConfigError(f"{path}: row {name} has figure {row.get('figure')!r}, which no bench prints")
     low, high = row.get("min"), row.get("max")
     if low is None and high is None:
@@ -97,6 +99,13 @@ def check_row(row, path):
     if not all(isinstance(board, str) and board for board in boards):
         raise ConfigError(f"{path}: row {name} has a board that is not a setting such as '1p'")
     return Row(name, bench, figure, low, high, tuple(supplies), tuple(boards))
+
+
+def at_board(rows, board):
+    """Return the rows with every one run at board (such as '2p') instead of its own boards."""
+    if not isinstance(board, str) or not re.fullmatch(r"[0-9]*\.?[0-9]+[fpn]", board):
+        raise ConfigError(f"board {board!r} is not a capacitance such as '2p'")
+    return [replace(row, boards=(board,)) for row in rows]
 
 
 def read_crossings(path=CROSSINGS):
@@ -269,6 +278,8 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="crossings.py")
     parser.add_argument("--crossings", default=str(CROSSINGS), help="crossings file")
     parser.add_argument("--netlist", default=str(NETLIST), help="cell netlist")
+    parser.add_argument("--rows", default=",".join(ROWS), help="sign-off rows to judge, separated by commas")
+    parser.add_argument("--board", help="run every row at this board, such as 2p, instead of its own")
     parser.add_argument("--workers", type=int, default=MOST_WORKERS, help=f"parallel runs, 1 to {MOST_WORKERS}")
     options = parser.parse_args(argv[1:])
     if not 1 <= options.workers <= MOST_WORKERS:
@@ -278,7 +289,9 @@ def main(argv):
     # Read the rows and the crossings
     crossings_file = Path(options.crossings).resolve()
     try:
-        rows = read_rows()
+        rows = read_rows(names=tuple(options.rows.split(",")))
+        if options.board is not None:
+            rows = at_board(rows, options.board)
         crossings = read_crossings(crossings_file)
         jobs = plan(crossings, rows)
     except ConfigError as error:

@@ -394,3 +394,21 @@ The boost that raises the core current and the growth bench answer findings 4, 5
    * - 23, the fast mode in boost and the load switches
      - The load switches sit in the middle of each differential load and ``tests/test_boost.py`` holds each to a tenth of its branch at slow_cold 0.75 V at the trip point of the mode in which it is on. Row ``rc_modes_decay_boost`` holds every fast root in boost mode.
      - The input switch has 7.8 kOhm against 600 kOhm in run mode, and the boost switch 10.0 kOhm against 375 kOhm in boost mode.
+
+Review of pulling at the hot corners
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Proposed fix
+     - Held by
+   * - 43
+     - Pull -27.6 ppm at ss, 85 C, wcs, 1.0 V, 2.0 pF.
+     - high
+     - None kept: less damping grows a fast root at cold cap_bcs, input sinks cost loop gain.
+     - ``tests/test_pulling_corners.py``, ``make pulling-corners``

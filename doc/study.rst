@@ -215,7 +215,7 @@ The points below were run on copies of the schematic's netlist with ``benches/ru
      - decays, and still decays with a 77/4 um leg (1.51 times)
      - 100.9 mV
 
-The drawn point gives a measured tau_ratio of 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V) on the growth bench in ``make``, against at most 0.5, and no other root grows in boost mode at any corner, supply or board. The start-up estimate is 0.052 s to 0.083 s. With a 2.0 pF board the boost helps much less: the ratio is 0.36 at fast_hot, 0.64 to 0.75 at typical and 1.06 to 1.39 at slow_cold (growth bench at the board ends in ``make``). A boost load high enough for 2.0 pF lets a fast root grow at 0.5 pF, so no single boost gain covers the board range, as finding 19 of the xtal32k architecture's review foresaw. The shorter core pFETs cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and about one 0.32 ppm step of pulling at slow_cold 0.75 V with a 2.0 pF board (-19.93 ppm, ``benches/run_deck.sh steady slow_cold 0.75 board=2p``), and in the kit's mismatch at fast_hot 0.75 V 10 of 20 samples now fall below a loop gain of 3, against 5 before.
+The drawn point gives a measured tau_ratio of 0.190 (fast_hot 1.0 V) to 0.341 (slow_cold 0.75 V) on the growth bench in ``make``, against at most 0.5, and no other root grows in boost mode at any corner, supply or board. The start-up estimate is 0.052 s to 0.083 s. With a 2.0 pF board the boost helps much less: the ratio is 0.36 at fast_hot, 0.64 to 0.75 at typical and 1.06 to 1.39 at slow_cold (growth bench at the board ends in ``make``). A boost load high enough for 2.0 pF lets a fast root grow at 0.5 pF, so no single boost gain covers the board range, as finding 19 of the xtal32k architecture's review foresaw. The shorter core pFETs cost 0.035 of loop gain at fast_hot 0.75 V (3.068), 8 nA at fast_hot 1.0 V (1.483 uA) and no pulling that the steady bench resolves at slow_cold 0.75 V with a 2.0 pF board (-19.61 ppm before and after, ``benches/run_deck.sh steady slow_cold 0.75 board=2p``), and in the kit's mismatch at fast_hot 0.75 V 10 of 20 samples now fall below a loop gain of 3, against 5 before.
 
 The modes of the loop
 ---------------------
@@ -385,7 +385,7 @@ Crossings
 
 The locked corners tie each MOS corner to one temperature and to one end of the resistors and capacitors. The crossings in ``benches/crossings.toml`` break those ties: ss at -40 C with the resistors and capacitors at their other ends, among them the crossing of design review finding 28 (ss, -40 C, res_wcs, cap_bcs), ff at 85 C and 0.75 V, sf and fs at -40 C and 85 C, and the resistors and capacitors against the MOS corner at 85 C. ``make crossings`` runs the loop bench at 1 pF and the modes bench at 0.5 pF, 1 pF and 2 pF of board at each of the 11 crossings and their supplies, and judges the figures against the rows loop_gain, crystal_growth_board and rc_modes_decay. Each crossing takes the crystal ESR of the nearest locked corner (70 kOhm where it is slow and cold, 50 kOhm elsewhere), and sf and fs take the kit's typical diodes, because the kit has no diode section for them.
 
-Every row is met at every crossing (140 values met, none missed, no run failed). The least loop gain is 3.18 at fs_hot 0.75 V, the slowest crystal growth 36.87 1/s at ff_hot 0.75 V and 2 pF, and the slowest decay of a root other than the crystal ones 2.294e4 1/s at ss_cold_res_wcs_cap_bcs 1.0 V and 2 pF. The table below is the first one that ``make crossings`` printed, on the schematic with the tail holds of 0.3/0.13 um and before the boost. The steady, roots and rcmode benches are not run at the crossings, so the current, pulling and duty rows are not judged there.
+Every row is met at every crossing (140 values met, none missed, no run failed). The least loop gain is 3.18 at fs_hot 0.75 V, the slowest crystal growth 36.87 1/s at ff_hot 0.75 V and 2 pF, and the slowest decay of a root other than the crystal ones 2.294e4 1/s at ss_cold_res_wcs_cap_bcs 1.0 V and 2 pF. The table below is the first one that ``make crossings`` printed, on the schematic with the tail holds of 0.3/0.13 um and before the boost. The roots and rcmode benches are not run at the crossings. The steady bench runs only at the corners of ``make pulling-corners`` (next section), among them the crossing of ff, 85 C, res and cap wcs, where the pull fails with a 2.0 pF board, so the current, pulling and duty rows are not judged at the other crossings. In boost mode, which ``make crossings`` does not judge, a fast root grows at 1.8e3 1/s at ss_cold_res_wcs_cap_bcs, 1.0 V and 0.5 pF (``RUN_DECK_CORNERS=benches/crossings.toml benches/run_deck.sh modes ss_cold_res_wcs_cap_bcs 1.0 board=0.5p``).
 
 =======================  ========  =====  =========================  =========  =====  ======
 crossing                 supply V  board  figure                     value      limit  result
@@ -531,6 +531,51 @@ sf_hot_res_bcs_cap_bcs   1.0       1p     modes.rc_decay_per_s       5.108e+04  
 sf_hot_res_bcs_cap_bcs   1.0       2p     modes.crystal_sigma_per_s  42.96      >= 0   met
 sf_hot_res_bcs_cap_bcs   1.0       2p     modes.rc_decay_per_s       5.007e+04  >= 0   met
 =======================  ========  =====  =========================  =========  =====  ======
+
+Pulling at the hot corners
+--------------------------
+
+The locked corners pair slow transistors and wcs resistors and capacitors only with -40 C, and typical transistors only with 27 C. With a 2.0 pF board the drawn cell pulls beyond the row where the slow transistors run warmer, and at typical 85 C. ``make pulling-corners`` runs the steady bench with a 2.0 pF board at every corner of ``benches/pulling_corners.toml``, and ``python3 tests/run.py test_pulling_corners`` runs its first three corners at both supplies, with each case that misses the row listed as a miss. The table below is from these two runs on the drawn schematic.
+
+=============================  ======  ========  =========  ======  ======
+Corner                         R1      VDD       Pull ppm   Supply  Duty %
+                               kOhm                         uA
+=============================  ======  ========  =========  ======  ======
+ss, 27 C, res and cap wcs      70      0.75      -22.50     1.021   49.99
+ss, 27 C, res and cap wcs      70      1.0       -22.18     1.093   48.87
+ss, 85 C, res and cap wcs      70      0.75      -27.64     1.172   49.51
+ss, 85 C, res and cap wcs      70      1.0       -27.64     1.248   48.31
+ss, 85 C, res and cap wcs      50      1.0       -24.75     1.248   48.36
+tt, 85 C                       50      0.75      -20.89     1.229   48.70
+tt, 85 C                       50      1.0       -20.57     1.315   47.34
+ff, 85 C, res and cap wcs      50      0.75      -26.03     1.133   45.40
+ff, 85 C, res and cap wcs      50      1.0       -26.03     1.244   43.48
+ff, -40 C, res and cap wcs     50      0.75      -20.25     0.721   49.31
+ff, -40 C, res and cap wcs     50      1.0       -19.61     0.792   47.62
+=============================  ======  ========  =========  ======  ======
+
+The slow transistors pull more as they warm, and the excess follows the core nFETs. A copy of the cell whose core nFETs alone run 125 K colder (the kit's ``trise`` instance parameter) pulls -17.0 ppm at ss, 85 C, wcs and 1.0 V, and a copy with only the core pFETs colder -27.3 ppm, against -27.6 ppm drawn. At 85 C the self-biased trip point of the inverters sits near 0.19 V, and the output swings down to about 0.02 V, into the nFET's triode region. The pull does not follow the current: 10 % more tail current raises the amplitude by 9 % and leaves the pull at -27.6 ppm. The largest designed part of the pull is the damping capacitor's Miller current, about 30 ppm a pF.
+
+Three attempts were made at ss, 85 C, res and cap wcs, 1.0 V and 2.0 pF. Each ran the steady bench on a copy of ``build/netlist/xtal32k.spice`` edited as the table says (``RUN_DECK_CORNERS=benches/pulling_corners.toml benches/run_deck.sh steady ss_hot_res_wcs_cap_wcs 1.0 COPY board=2p``), the loop bench at fast_hot 0.75 V and the modes bench at the locked corners and at the crossings of ``benches/crossings.toml`` with a 0.5 pF board. The gm margin scales MPT and MPTB together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Change
+     - Pull ppm
+     - What it breaks
+   * - Damping of 0.45 pF with 300 kOhm of rppd in series, boost load 300 kOhm
+     - -22.2
+     - A fast root grows at the drawn gm at ss, -40 C, cap_bcs, 1.0 V and 0.5 pF (8.4e4 1/s near 370 kHz in run mode), and the gm margin falls to 1.10 to 1.15. Every other damping tried, 0.3 pF to 0.55 pF with 300 kOhm to 900 kOhm in series, lets a fast root grow at that crossing at the drawn gm or at 1.2 times it, and output capacitors of 1 pF to 3 pF in its place let one grow at every point tried.
+   * - Each output held above its input by a sink of about 4 nA on each input (an nFET of 0.5/27 um from vbn, off in boost), output load 315 kOhm to keep the loop gain
+     - -23.5
+     - With the damping above the pull is -19.0 ppm, with that damping's fast root. With the drawn damping slow_cold 0.75 V moves from -19.6 ppm to -20.2 ppm, ss at 27 C reaches only -21.9 ppm, and the boost root at ss, -40 C, res_wcs, cap_bcs, 1.0 V and 0.5 pF grows faster (4.2e3 1/s against 1.8e3 1/s). Ideal sinks of 5 nA and 10 nA on the drawn cell give -21.2 ppm and -18.0 ppm at a loop gain of 2.82 and 1.73.
+   * - Loads and core sizes
+     - -17.4 to -29.6
+     - With 0.4 pF and 300 kOhm of damping, an input load of 500 kOhm gives -17.7 ppm at a loop gain of 2.76, an output load of 240 kOhm -17.4 ppm at 2.51, and core pFETs of 80/0.8 um 0.6 ppm less than 104/0.8 um. Core nFETs of 5/2, 5/3, 3/2 and 2.5/1 um give -28.6, -29.6, -28.6 and -26.4 ppm. A tail 10 % wider leaves the pull at -27.6 ppm and raises the loop gain to 3.46, and it adds 10 % of the tail current, about 130 nA, to the 1.483 uA at fast_hot 1.0 V.
+
+The row is out of reach at these corners with this bias and damping. A change that moves the pull far enough either lets a fast root grow at the cold cap_bcs crossings or takes the loop gain at fast_hot 0.75 V below 3, so the drawn design is kept, and the best figure with every other row held is the drawn one. The design review (section "Review of pulling at the hot corners") keeps the finding.
 
 Running the study
 -----------------

@@ -232,6 +232,45 @@ def test_the_runner_stops_on_a_bad_crossings_file_before_any_run():
     assert result.returncode == 1 and "'xx'" in result.stderr and "runs at" not in result.stdout, result
 
 
+# Other rows and boards
+
+def test_a_row_of_an_optional_figure_is_read():
+    rows = crossings.read_rows(names=("pulling",))
+    assert [(row.bench, row.figure, row.low, row.high) for row in rows] == [("steady", "pull_ppm", -20, 20)], rows
+
+
+def test_an_unknown_row_is_refused():
+    try:
+        crossings.read_rows(names=("pulling", "nopull"))
+    except bench_config.ConfigError as error:
+        assert "nopull" in str(error), error
+        return
+    raise AssertionError("an unknown row was read")
+
+
+def test_every_row_runs_at_a_given_board():
+    rows = crossings.at_board([LOOP, GROWTH], "2p")
+    assert [row.boards for row in rows] == [("2p",), ("2p",)] and rows[0].name == "loop_gain"
+    assert crossings.at_board([PULLING], "0.5p")[0].boards == ("0.5p",)
+
+
+def test_a_board_that_is_no_capacitance_is_refused():
+    for board in ("2x", "", "p", "2", "2pf", "-2p", None):
+        try:
+            crossings.at_board([PULLING], board)
+        except bench_config.ConfigError:
+            continue
+        raise AssertionError(f"board {board!r} was accepted")
+
+
+def test_the_runner_stops_on_a_bad_board_before_any_run():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), "--rows", "pulling",
+                             "--board", "2x", "--crossings", str(ROOT / "benches" / "pulling_corners.toml")],
+                            capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    print(f"    {result.stderr.strip()}")
+    assert result.returncode == 1 and "'2x'" in result.stderr and "runs at" not in result.stdout, result
+
+
 # Runner on a stand-in for run_deck.sh
 
 STAND_IN = """#!/usr/bin/env bash

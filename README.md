@@ -44,7 +44,7 @@ The sign-off writes its report to `build/signoff/xtal32k/`.
 
 `make results` copies the report into `tests/fixtures/signoff_report/` and writes `doc/results.md` from it, a table of the results against the specification for each corner that names the run that made it. Commit both after a sign-off run that changes a figure.
 
-Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`, and the start-up of the reference from a supply ramp in `benches/study/startup_ramp.py`). `make crossings` runs the loop bench and the modes bench at 0.5 pF, 1 pF and 2 pF of board at every crossing of process, temperature, supply and res/cap listed in `benches/crossings.toml`, on at most three workers. It prints a table of every figure against the rows loop_gain, crystal_growth_board and rc_modes_decay, and fails when a row is missed or a run fails. `benches/study/bias.py` prints the current of each branch, the tail headroom and the loop gain of the schematic and of variants at every corner.
+Other targets are `make layouts`, `make netlists`, `make check-layout`, which runs the project's own layout checks on every built cell, and `make characterise`, which runs the long transients of the study that CI leaves out (today the transients from rest in `benches/study/rest.py`, the steady bench at 0.5 pF and 2.0 pF of board in `benches/study/steady_boards.py`, the modes and steady benches on the core with its extracted resistor cells in `benches/study/extracted_resistors.py`, and the start-up of the reference from a supply ramp in `benches/study/startup_ramp.py`). `make crossings` runs the loop bench and the modes bench at 0.5 pF, 1 pF and 2 pF of board at every crossing of process, temperature, supply and res/cap listed in `benches/crossings.toml`, on at most three workers. It prints a table of every figure against the rows loop_gain, crystal_growth_board and rc_modes_decay, and fails when a row is missed or a run fails. `make pulling-corners` runs the steady bench with a 2.0 pF board at the corners of `benches/pulling_corners.toml`, where the slow and typical transistors run warmer than the locked corners take them, and judges the pull against the row pulling (`benches/crossings.py --rows` and `--board` choose the rows and the board for any corners file). `benches/study/bias.py` prints the current of each branch, the tail headroom and the loop gain of the schematic and of variants at every corner.
 
 ## Corners
 
