@@ -352,7 +352,7 @@ The holds of vtail and cmp_tail at VSS while EN is low (MNTOFF and MNCTOFF, find
      - Without the holds the tails are not floating. They sit at 9.2 mV to 88 mV (vtail) and 87 mV to 209 mV (cmp_tail) with EN low, set by leakage, and Newton solves every EN-low operating point without them. The holds buy levels below 0.1 mV and a fast discharge when EN falls (vtail below 10 mV in 28 ns to 60 ns, against 123 mV still 100 us after the edge without them), and their cost in run mode is findings 39 and 40.
      - low
      - State what the holds buy and cost, and test the run-mode cost.
-     - This table, and ``tests/test_enable_low.py``, which also holds the EN-low current below 45 nA against 35.2 nA at fast_hot 1.0 V.
+     - This table, and ``tests/test_enable_low.py``, which also holds the EN-low current below 45 nA against 43.7 nA at fast_hot 1.0 V.
    * - 42
      - EN rising at fast_hot 1.0 V with the trapezoidal rule reads the supply current 105 us after the edge as 1.525 uA at a 20 ns step and 1.406 uA at 5 ns, against 1.434 uA with gear, which matches the operating point. The error decays over milliseconds, with and without the holds.
      - medium

@@ -19,9 +19,9 @@ NETLIST = ROOT / "build" / "netlist" / "xtal32k.spice"
 HOLD_AT_VDD = ROOT / "tests" / "cases" / "tail_hold_at_vdd.patch"
 
 # With EN low the cell draws leakage only. No limit of the specification
-# covers this state yet, so the test holds the present figure (35.2 nA at
-# fast_hot 1.0 V) with a quarter to spare, far below the microamps of a node
-# that fights a pull-down.
+# covers this state yet, so the test holds the present figure (43.7 nA at
+# fast_hot 1.0 V) below 45 nA, far below the microamps of a node that fights
+# a pull-down.
 LEAKAGE_A = 45e-9
 LOW_V = 10e-3
 NODES = ["xout1", "xout2", "xin1", "xin2", "clk", "xdut.vtail", "xdut.cmp_tail"]

@@ -107,7 +107,7 @@ The cell scripts in `cells/` call the library and write `build/gds/CELL.gds`. De
 
 | Cell | Contents |
 | --- | --- |
-| inverter_pair | nFET 1/1 um and pFET 8/1 um, each in two fingers, the sizes of the oscillator core |
+| inverter_pair | nFET 1/1 um and pFET 8/1 um, each in two fingers, a sample of the procedure and not the core's inverter |
 | guard_ring | a MOS decoupling pair (2/2 um each), each device in its own ring |
 | rhigh_serpentine | the 16 MΩ feedback resistor of one core inverter: 76 rhigh legs of 0.5 by 64.92 um, one dummy at each side |
 | load_in | the 600 kΩ load between xin1 and xin2: 18 rppd legs of 0.5 by 65.37 um |
@@ -129,7 +129,7 @@ The schematic `xschem/xtal32k.sch` is written by `xschem/xtal32k_sch.py` from it
 | xin1, xout1 | analog | input and output of inverter 1 |
 | xin2, xout2 | analog | input and output of inverter 2 |
 
-Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 104/0.8 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST raises the core current 1.28-fold through a boost leg of the tail mirror (MPTB, 42/4 um beside the run tail of 150/4 um), whose gate is switched from VDD to vbp. At the same time it opens the input load, through an nFET in the middle of it, and puts a second output load of 375 kΩ in parallel with the first, through an nFET in the middle of that. Both switches sit where the antiphase mode sees an AC ground, and each is at most a tenth of the branch it closes at slow_cold 0.75 V (7.8 kΩ and 10.0 kΩ, `python3 tests/run.py test_boost`). The tail keeps 100.9 mV of headroom at the boosted current there. The growth of the crystal envelope in boost mode is then three to five times that of the run mode, and no RC root grows in either mode. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.06 nA at slow_cold 0.75 V to 35.2 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
+Crystal X1 is placed between xout1 and xin2, and crystal X2 between xout2 and xin1. Each core inverter (nFET 5/1 um, pFET 104/0.8 um) is biased at its trip point by a 16 MΩ rhigh resistor from its output to its input. The pFET sources of both inverters share one node, which is fed by a current mirror from a constant-gm reference with its resistor in rppd, so the antiphase crystal mode sees that node as an AC ground while the in-phase mode is degenerated. Both ends of each crystal are held resistive by differential rppd loads that carry no DC current, 600 kΩ between xin1 and xin2 and 300 kΩ between xout1 and xout2, and a 0.6 pF MIM capacitor from each inverter's input to its output damps the fast RC mode that these loads bring. The reference starts from a weak stacked pull-up, and the core draws about 1.0 uA to 1.3 uA of the cell's 0.85 uA to 1.48 uA. BOOST raises the core current 1.28-fold through a boost leg of the tail mirror (MPTB, 42/4 um beside the run tail of 150/4 um), whose gate is switched from VDD to vbp. At the same time it opens the input load, through an nFET in the middle of it, and puts a second output load of 375 kΩ in parallel with the first, through an nFET in the middle of that. Both switches sit where the antiphase mode sees an AC ground, and each is at most a tenth of the branch it closes at slow_cold 0.75 V (7.8 kΩ and 10.0 kΩ, `python3 tests/run.py test_boost`). The tail keeps 100.9 mV of headroom at the boosted current there. With a 1.0 pF board the crystal envelope then grows three to five times as fast in boost mode as in run mode, and no RC root grows in either mode at the locked corners. With a 2.0 pF board the boost gives less, and at slow_cold BOOST slows the growth (tau_ratio 0.36 to 1.39 in the growth runs at the board ends of `make`), so the boost_growth row is unmet there. With EN low the mirror is switched off, xout1 and xout2 are pulled to VSS, the core's pFET source node (vtail) and the comparator's tail are held at VSS so that no node floats, and CLK is held low. The cell then draws leakage only, 0.07 nA at slow_cold 0.75 V to 43.7 nA at fast_hot 1.0 V (`python3 tests/run.py test_enable_low`). CLK comes from a comparator of xin1 against xin2, which loads both inputs equally, and a buffer of two long-channel stages.
 
 The schematic also carries a `.nodeset` of the bias nodes (vbp, vbn, vtail and the two inner nodes of the start-up stack) as fractions of the supply parameter `vdd`, so every deck that places xtal32k must define `vdd`. From 0 V the first Newton step of ngspice finds the inner nodes of the stacked start-up pull-up between two devices that are off, and the operating point then needs gmin stepping, which the benches reject.
 
