@@ -535,7 +535,7 @@ sf_hot_res_bcs_cap_bcs   1.0       2p     modes.rc_decay_per_s       5.007e+04  
 Pulling at the hot corners
 --------------------------
 
-The locked corners pair slow transistors and wcs resistors and capacitors only with -40 C, and typical transistors only with 27 C. With a 2.0 pF board the drawn cell pulls beyond the row where the slow transistors run warmer, and at typical 85 C. ``make pulling-corners`` runs the steady bench with a 2.0 pF board at every corner of ``benches/pulling_corners.toml``, and ``python3 tests/run.py test_pulling_corners`` runs its first three corners at both supplies, with each case that misses the row listed as a miss. The table below is from these two runs on the drawn schematic.
+The locked corners pair slow transistors and wcs resistors and capacitors only with -40 C, and typical transistors only with 27 C. With a 2.0 pF board the drawn cell pulls beyond the row where the slow transistors run warmer, and at typical 85 C. ``make pulling-corners`` runs the steady bench with a 2.0 pF board at every corner of ``benches/pulling_corners.toml``, and ``python3 tests/run.py test_pulling_corners`` runs its first three corners at 0.75 V, where each pulls most, with each case that misses the row listed as a miss. The table below is from these two runs on the drawn schematic.
 
 =============================  ======  ========  =========  ======  ======
 Corner                         R1      VDD       Pull ppm   Supply  Duty %

@@ -13,8 +13,10 @@ from test_benches import environment  # noqa: E402
 
 CORNERS = ROOT / "benches" / "pulling_corners.toml"
 BOARD = "2p"
-# These corners run here at both supplies; `make pulling-corners` runs the whole file
-IN_TESTS = ("ss_room_res_wcs_cap_wcs", "ss_hot_res_wcs_cap_wcs", "tt_hot")
+# Run three steady points here, at the supply where each corner pulls most.
+# Each point costs minutes, and CI must end within the hour on two cores, so
+# `make pulling-corners` runs the whole file at both supplies.
+IN_TESTS = (("ss_room_res_wcs_cap_wcs", "0.75"), ("ss_hot_res_wcs_cap_wcs", "0.75"), ("tt_hot", "0.75"))
 RESULTS = {}
 
 
@@ -24,7 +26,7 @@ def rows():
 
 
 def results():
-    """Run the steady bench once at every corner and supply of IN_TESTS, return {(corner, supply): Result}."""
+    """Run the steady bench once at every point of IN_TESTS, return {(corner, supply): Result}."""
     if RESULTS:
         return RESULTS
     for cell in ("xtal32k", "tb_steady"):
@@ -32,7 +34,9 @@ def results():
                                capture_output=True, text=True)
         assert built.returncode == 0, built.stdout + built.stderr
     found = crossings.read_crossings(CORNERS)
-    jobs = crossings.plan({name: found[name] for name in IN_TESTS}, rows())
+    jobs = [job for job in crossings.plan({name: found[name] for name, _ in IN_TESTS}, rows())
+            if (job.crossing, job.supply) in IN_TESTS]
+    assert len(jobs) == len(IN_TESTS), jobs
     problems = crossings.check_inputs(crossings.NETLIST, ["steady"])
     assert not problems, problems
     for result in crossings.run_all(jobs, rows(), CORNERS, crossings.NETLIST, crossings.MOST_WORKERS):
@@ -68,21 +72,9 @@ def test_pulling_holds_at_ss_27c_res_cap_wcs_075v():
     check("ss_room_res_wcs_cap_wcs", "0.75")
 
 
-def test_pulling_holds_at_ss_27c_res_cap_wcs_1v():
-    check("ss_room_res_wcs_cap_wcs", "1.0")
-
-
 def test_pulling_holds_at_ss_85c_res_cap_wcs_075v():
     check("ss_hot_res_wcs_cap_wcs", "0.75")
 
 
-def test_pulling_holds_at_ss_85c_res_cap_wcs_1v():
-    check("ss_hot_res_wcs_cap_wcs", "1.0")
-
-
 def test_pulling_holds_at_tt_85c_075v():
     check("tt_hot", "0.75")
-
-
-def test_pulling_holds_at_tt_85c_1v():
-    check("tt_hot", "1.0")
