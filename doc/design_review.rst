@@ -290,7 +290,7 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - The kit's mismatch breaks supply_current at fast_hot 1.0 V. The steady bench gives 1.519 uA and 1.529 uA for the mismatch samples of seeds 2 and 3, against 1.475 uA nominal. Over 20 samples the operating point spreads by 39 nA (one sigma), so the nominal margin of 25 nA is 0.6 sigma.
      - high
      - Open the window between this finding and finding 33 by removing the leakage of finding 34 and the supply rise of finding 35, then set the tail for 2 sigma on both rows. Larger reference devices, MNR1 above all, narrow the spread.
-     - The reason of ``xtal32k:spec:supply_current*``. The locked rows judge mismatch only for the loop gain at typical.
+     - The reason of ``xtal32k:spec:supply_current``. The locked rows judge mismatch only for the loop gain at typical.
    * - 33
      - The kit's mismatch breaks loop_gain at fast_hot 0.75 V. Six of 20 samples fall below 3, the least 2.755 (seed 8), against 3.10 nominal. Across the samples the gain rises about 3 per uA of supply current, so 2 sigma of gain margin needs about 80 nA more current where finding 32 has 25 nA to spare.
      - high
@@ -305,7 +305,7 @@ The first attempt of the bias (the xtal32k study, section "The bias") was review
      - The reference's current rises with the supply at fast_hot, 35.3 nA to 37.3 nA in its first branch from 0.75 V to 1.0 V, and the cell's current by 89 nA. MPR2 sees 0.92 V at 1.0 V against the 0.21 V of the diode MPR1, so the second branch carries 0.314 of the first instead of 0.25. The loop gain is hardest at 0.75 V and the current is judged at 1.0 V, so the rise spends about 90 nA of the window.
      - medium
      - Hold the drain of MPR2 near the gate of MPR1 (a cascode, or MPR2 and MNR2 longer), and give the start-up stack a current that does not double from 0.75 V to 1.0 V.
-     - The reason of ``xtal32k:spec:supply_current*``.
+     - The reason of ``xtal32k:spec:supply_current``.
    * - 36
      - At ss, 85 C, res_bcs and cap_bcs, 1.0 V, the steady bench gives 1.535 uA, and 1.542 uA with only the nFET slow (sf); the operating point is 1.450 uA at tt there, against 1.434 uA at fast_hot. The reference current grows with n UT / R, so a slow nFET and a fast rppd together draw more than the ff corner. The locked corners do not reach this crossing.
      - high

@@ -224,11 +224,16 @@ def test_incomplete_crossings_are_refused():
     expect_refused(CROSSING.replace('name = "sf_cold"', 'name = "sf_cold'), "crossings.toml")
 
 
-def test_the_runner_stops_on_a_bad_crossings_file_before_any_run():
-    path = write_crossings("runner_refused", CROSSING.replace('process = "sf"', 'process = "xx"'))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), "--crossings", str(path)],
+def run_runner(*arguments):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), *arguments],
                             capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     print(f"    {result.stderr.strip()}")
+    return result
+
+
+def test_the_runner_stops_on_a_bad_crossings_file_before_any_run():
+    path = write_crossings("runner_refused", CROSSING.replace('process = "sf"', 'process = "xx"'))
+    result = run_runner("--crossings", str(path))
     assert result.returncode == 1 and "'xx'" in result.stderr and "runs at" not in result.stdout, result
 
 
@@ -264,10 +269,8 @@ def test_a_board_that_is_no_capacitance_is_refused():
 
 
 def test_the_runner_stops_on_a_bad_board_before_any_run():
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "crossings.py"), "--rows", "pulling",
-                             "--board", "2x", "--crossings", str(ROOT / "benches" / "pulling_corners.toml")],
-                            capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    print(f"    {result.stderr.strip()}")
+    result = run_runner("--rows", "pulling", "--board", "2x", "--crossings",
+                        str(ROOT / "benches" / "pulling_corners.toml"))
     assert result.returncode == 1 and "'2x'" in result.stderr and "runs at" not in result.stdout, result
 
 

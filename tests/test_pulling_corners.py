@@ -1,6 +1,5 @@
 # Steady pulling with a 2.0 pF board at the corners of benches/pulling_corners.toml
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import crossings  # noqa: E402
-from test_benches import environment  # noqa: E402
+from test_benches import bench_deck, real_netlist  # noqa: E402
 
 CORNERS = ROOT / "benches" / "pulling_corners.toml"
 BOARD = "2p"
@@ -29,17 +28,18 @@ def results():
     """Run the steady bench once at every point of IN_TESTS, return {(corner, supply): Result}."""
     if RESULTS:
         return RESULTS
-    for cell in ("xtal32k", "tb_steady"):
-        built = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), cell], env=environment(),
-                               capture_output=True, text=True)
-        assert built.returncode == 0, built.stdout + built.stderr
+
+    # Netlist the cell and the bench, then run the chosen points only
+    netlist = real_netlist()
+    bench_deck("steady")
     found = crossings.read_crossings(CORNERS)
-    jobs = [job for job in crossings.plan({name: found[name] for name, _ in IN_TESTS}, rows())
+    pulling = rows()
+    jobs = [job for job in crossings.plan({name: found[name] for name, _ in IN_TESTS}, pulling)
             if (job.crossing, job.supply) in IN_TESTS]
     assert len(jobs) == len(IN_TESTS), jobs
-    problems = crossings.check_inputs(crossings.NETLIST, ["steady"])
+    problems = crossings.check_inputs(netlist, ["steady"])
     assert not problems, problems
-    for result in crossings.run_all(jobs, rows(), CORNERS, crossings.NETLIST, crossings.MOST_WORKERS):
+    for result in crossings.run_all(jobs, pulling, CORNERS, netlist, crossings.MOST_WORKERS):
         RESULTS[(result.job.crossing, result.job.supply)] = result
     return RESULTS
 
